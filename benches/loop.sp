@@ -1,0 +1,54 @@
+* chevco loop: V-to-I loop gain, broken at the OTA input that senses the forced node
+.param vctl=1.8
+* Bias, V-to-I and mirror as in vco_core, with X and the OTA input FB brought apart.
+* The loop gain is measured by double injection (a series voltage, then a shunt current at
+* the same point), because the input capacitance of FB is not small against the forced
+* node's own at high frequency and voltage injection alone overstates the gain there.
+vvdd VDD 0 {vdd}
+vctl_src vctl_s 0 {vctl}
+rctl vctl_s VCTL 1k
+cctl VCTL 0 20p
+vref_src vref_s 0 1.2
+rref vref_s VREF 100
+cref VREF 0 2p
+ibias 0 IBIAS 10u
+rbias IBIAS 0 10meg
+vpd PD 0 0
+
+xbias IBIAS PD PDB SUM VDD 0 bias
+xvtoi VCTL VREF X FB IBIAS SUM PD PDB VDD 0 vtoi
+xmirror SUM VP PD PDB VDD 0 mirror
+vinject X FB dc 0 ac 0
+iinject 0 FB dc 0 ac 0
+
+* Wire loads as in vco_core
+xcw_pdb PDB 0 cparasitic c=8f
+xcw_ibias IBIAS 0 cparasitic c=3f
+xcw_sum SUM 0 cparasitic c=6f
+xcw_vp VP 0 cparasitic c=5f
+xcw_x X 0 cparasitic c=3f
+
+* The points below 1.35 V are where the pass device carries little current and the
+* Miller capacitor feeds forward, so the loop is weakest there.
+.control
+foreach point 1.200 1.210 1.225 1.250 1.350 1.800 2.400
+  alter vctl_src dc = $point
+
+  * voltage injection
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 40 1k 1g
+  let voltage_ratio = -v(X)/v(FB)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 40 1k 1g
+  let current_ratio = -i(vinject)/(1 + i(vinject))
+  let tv = {$voltage_plot}.voltage_ratio
+  let ratio = (tv*current_ratio - 1)/(tv + current_ratio + 2)
+  wrdata loop_{$point}.txt ratio
+end
+.endc
+.end

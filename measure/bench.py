@@ -1,0 +1,284 @@
+import argparse
+import math
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from .linear import line_fit
+from .loop import phase_margin
+from .waveform import average_current, crossings, first_edge, oscillation, release_time, settling, window_mean
+from .wrdata import MeasureError, read_response, read_transient
+
+MEGA = 1e6
+TUNE_CONTROLS = [1.2 + 0.15 * step for step in range(9)]
+PUSH_STEP = 0.1  # V
+SAME_VOLTAGE = 1e-6  # V, for matching file names against options
+STUCK_WINDOW = 1e-6  # s
+
+
+# HELPERS
+
+@contextmanager
+def about(path):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def figure(name, value):
+    return f"{name} = {value:.6g}"
+
+
+def supply(column):
+    vdd = float(np.median(column))
+    if vdd <= 0:
+        raise MeasureError(f"supply column median {vdd:.6g} V is not positive")
+    return vdd
+
+
+def positive(current, what):
+    # A supply current that comes out negative is almost always a probe with the wrong
+    # sign, and it would pass any maximum, so it is refused instead of reported.
+    if current <= 0:
+        raise MeasureError(f"{what} {current:.6g} A is not positive, check the sign of the current probe")
+    return current
+
+
+def sweep(directory, prefix):
+    """Return (value, path) pairs of DIR/prefix_<value>.txt, sorted by value."""
+    points = []
+    for path in Path(directory).glob(f"{prefix}_*.txt"):
+        label = path.name[len(prefix) + 1:-len(".txt")]
+        try:
+            value = float(label)
+        except ValueError:
+            raise MeasureError(f"{path}: no voltage in the file name") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: no voltage in the file name")
+        points.append((value, path))
+
+    if not points:
+        raise MeasureError(f"{directory}: no {prefix}_*.txt files")
+    points.sort()
+    values = [value for value, _ in points]
+    if np.any(np.diff(values) < SAME_VOLTAGE):
+        raise MeasureError(f"{directory}: two {prefix} files name the same voltage")
+    return points
+
+
+def match(points, wanted):
+    for value, path in points:
+        if abs(value - wanted) < SAME_VOLTAGE:
+            return value, path
+    return None
+
+
+def oscillation_file(path, periods=3):
+    time, out, vdd = read_transient(path, 2)
+    with about(path):
+        return oscillation(time, out, supply(vdd), periods)
+
+
+# BENCHES
+
+def bench_osc(args):
+    path = args.dir / "osc.txt"
+    time, out, vdd = read_transient(path, 2)
+    with about(path):
+        level = supply(vdd)
+        rises = crossings(time, out, level / 2, "rising")
+        if rises.size >= 4:
+            result = oscillation(time, out, level)
+            return [figure("swing_pct", result.swing_pct), figure("f_mhz", result.frequency / MEGA)]
+
+        # A ring that has stopped still has a swing, and it is measured rather than refused
+        # so that a stuck OUT fails the row instead of voiding the run.
+        start = time[-1] - STUCK_WINDOW
+        if start <= time[0]:
+            raise MeasureError(f"record shorter than the {STUCK_WINDOW * MEGA:g} us stuck window")
+        window = time >= start
+        swing = 100 * (out[window].max() - out[window].min()) / level
+        return [f"# OUT made {rises.size} rising edges, swing taken over the last {STUCK_WINDOW * MEGA:g} us",
+                figure("swing_pct", swing)]
+
+
+def bench_tune(args):
+    points = sweep(args.dir, "tune")
+    controls = [value for value, _ in points]
+    if len(controls) != len(TUNE_CONTROLS) or not np.allclose(controls, TUNE_CONTROLS, rtol=0, atol=SAME_VOLTAGE):
+        found = ", ".join(f"{value:g}" for value in controls)
+        raise MeasureError(f"tune needs Vctl = 1.2 to 2.4 V in 0.15 V steps, found {found}")
+
+    results = [oscillation_file(path) for _, path in points]
+    frequency = [result.frequency / MEGA for result in results]
+    with about(args.dir):
+        line = line_fit(controls, frequency)
+
+    lines = [
+        f"# vctl {control:.3f} V  f {value:.6g} MHz  duty {result.duty_pct:.4g} %"
+        for control, value, result in zip(controls, frequency, results)
+    ]
+    return lines + [
+        figure("f_low_mhz", frequency[0]),
+        figure("f_high_mhz", frequency[-1]),
+        figure("gain_mhz_per_v", line.slope),
+        figure("linearity_pct", line.linearity_pct),
+        figure("duty_low_pct", results[0].duty_pct),
+        figure("duty_high_pct", results[-1].duty_pct),
+    ]
+
+
+def bench_mismatch(args):
+    result = oscillation_file(args.dir / "mm.txt")
+    return [figure("f_mhz", result.frequency / MEGA), figure("duty_pct", result.duty_pct)]
+
+
+def bench_wake(args):
+    path = args.dir / "wake.txt"
+    time, out, vdd, pd = read_transient(path, 3)
+    with about(path):
+        vdd = supply(vdd)
+        edge = first_edge(time, out, pd, vdd)
+        error, final = settling(time, out, vdd, release_time(time, pd, vdd))
+    return [
+        figure("first_edge_us", edge * MEGA),
+        figure("settle_error_pct", error),
+        figure("f_final_mhz", final / MEGA),
+    ]
+
+
+def bench_power(args):
+    path = args.dir / "power.txt"
+    time, out, vdd, idd = read_transient(path, 3)
+    with about(path):
+        vdd = supply(vdd)
+        frequency = oscillation(time, out, vdd, periods=5).frequency / MEGA
+        current = positive(average_current(time, out, idd, vdd, periods=5), "mean supply current")
+        if args.target_mhz is not None:
+            error = 100 * abs(frequency - args.target_mhz) / args.target_mhz
+            if error > args.tolerance_pct:
+                raise MeasureError(
+                    f"OUT runs at {frequency:.6g} MHz, {error:.3g} % from the {args.target_mhz:g} MHz target "
+                    f"(tolerance {args.tolerance_pct:g} %)"
+                )
+    return [figure("idd_ua", current * MEGA), figure("f_mhz", frequency)]
+
+
+def bench_loop(args):
+    points = sweep(args.dir, "loop")
+    results = {}
+    lines = []
+    for control, path in points:
+        frequency, ratio = read_response(path)
+        with about(path):
+            results[control] = phase_margin(frequency, ratio)
+        if results[control] is None:
+            lines.append(f"# vctl {control:.3f} V  below unity at every frequency")
+        else:
+            unity, margin = results[control]
+            lines.append(f"# vctl {control:.3f} V  unity gain {unity:.6g} Hz  phase margin {margin:.4g} deg")
+
+    for wanted in args.require:
+        found = match(points, wanted)
+        if found is None:
+            raise MeasureError(f"{args.dir}: no loop file for Vctl = {wanted:g} V")
+        if results[found[0]] is None:
+            raise MeasureError(f"{found[1]}: |T| is below unity at every frequency, a crossing is required")
+
+    margins = [result.margin_deg for result in results.values() if result is not None]
+    if not margins:
+        raise MeasureError(f"{args.dir}: no loop point reaches unity gain")
+    return lines + [figure("phase_margin_deg", min(margins)), figure("unity_points", len(margins))]
+
+
+def bench_push(args):
+    points = sweep(args.dir, "push")
+    supplies = np.array([value for value, _ in points])
+    if supplies.size < 2:
+        raise MeasureError(f"{args.dir}: pushing needs at least two push_*.txt files")
+    if not np.allclose(np.diff(supplies), PUSH_STEP, rtol=0, atol=SAME_VOLTAGE):
+        raise MeasureError(f"{args.dir}: supplies are not in {PUSH_STEP:g} V steps")
+
+    frequency = []
+    for value, path in points:
+        time, out, vdd = read_transient(path, 2)
+        with about(path):
+            vdd = supply(vdd)
+            if abs(vdd - value) > 0.01 * value:
+                raise MeasureError(f"supply column reads {vdd:.4g} V, the file name says {value:g} V")
+            frequency.append(oscillation(time, out, vdd).frequency / MEGA)
+    frequency = np.array(frequency)
+
+    wanted = supplies[0] if args.nominal is None else args.nominal
+    nominal = match(points, wanted)
+    if nominal is None:
+        raise MeasureError(f"{args.dir}: no push file for the nominal supply {wanted:g} V")
+    f_nominal = frequency[list(supplies).index(nominal[0])]
+
+    slope = np.abs(np.diff(frequency)) / np.diff(supplies)
+    return [
+        figure("pushing_pct_per_v", 100 * slope.max() / f_nominal),
+        figure("f_nominal_mhz", f_nominal),
+    ]
+
+
+def bench_sleep(args):
+    path = args.dir / "sleep.txt"
+    time, idd = read_transient(path, 1)
+    with about(path):
+        current = window_mean(time, idd, (time[0] + time[-1]) / 2, time[-1])
+        positive(current, "power-down supply current")
+    return [figure("idd_pd_na", current * 1e9)]
+
+
+BENCHES = {
+    "osc": bench_osc,
+    "tune": bench_tune,
+    "mismatch_low": bench_mismatch,
+    "mismatch_high": bench_mismatch,
+    "wake": bench_wake,
+    "power": bench_power,
+    "loop": bench_loop,
+    "push": bench_push,
+    "sleep": bench_sleep,
+}
+
+
+# COMMAND LINE
+
+def voltage_list(text):
+    try:
+        return [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a comma-separated list of voltages: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.bench", description="Reduce chevco bench records to figures.")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH", help=", ".join(BENCHES))
+    options = {}
+    for name, run in BENCHES.items():
+        options[name] = benches.add_parser(name)
+        options[name].add_argument("dir", type=Path, metavar="DIR", help="directory holding the bench records")
+        options[name].set_defaults(run=run)
+    options["power"].add_argument("--target-mhz", type=float)
+    options["power"].add_argument("--tolerance-pct", type=float, default=5.0)
+    options["loop"].add_argument("--require", type=voltage_list, default=[])
+    options["push"].add_argument("--nominal", type=float)
+    args = parser.parse_args(argv)
+
+    # nothing is printed until every figure of the bench is known
+    try:
+        lines = args.run(args)
+    except MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,11 @@
+* chevco top: VCO core and the level shifter into the VDDL domain
+
+* The counter is not in this level yet, so LCLK is brought out as a pin.
+.subckt chevco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL VSS
+xcore VCTL VREF IBIAS PD OUT VDD VSS vco_core
+xlshift OUT TEST LCLK VDDL VSS lshift
+
+* WIRE LOADS
+xcw_out OUT VSS cparasitic c=5f   ; 50 um, buffer to the pin and the level shifter
+xcw_lclk LCLK VSS cparasitic c=3f ; 30 um, level shifter to the counter
+.ends
