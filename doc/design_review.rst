@@ -105,3 +105,51 @@ them at the time.
      - The compensation capacitor now goes to VDD. The loop bench runs 1.2, 1.21, 1.225, 1.25,
        1.35, 1.8 and 2.4 V and reports the worst margin of all of them.
      - loop row phase_margin
+
+Review of the changed plan
+--------------------------
+
+The first circuit changed the plan in five places: self-cascode mirrors in place of fixed
+cascode gates, compensation from the pass device's gate to VDD in place of the Miller capacitor,
+new values for Ct, R, I0 and the Schmitt trigger, and the added loop points and mismatch row
+above. The changed plan and the leaf netlists were given, with the specification, to one
+reviewer who had no part in them. The reviewer ran ngspice on the leaf netlists with 5 fF on
+every block-to-block net and 100 fF on OUT, and the first two cases below come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 26 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - serious
+     - Gain of 9.75 MHz/V at slow with 3.6 V (nine points, 0.40 to 12.14 MHz). The hysteresis is
+       0.539 VDD there and 0.489 VDD at fast with 3.0 V, not a constant share of VDD, so the
+       window's center sat near 13.1 MHz/V.
+     - R shortened from 138 um to 134 um of rppd, which raises the gain about 3 % everywhere.
+     - tune row gain at every corner and both supplies
+   * - 13
+     - serious
+     - f(1.2 V) of 0.846 MHz in one of 30 seeds at the fast corner with 3.0 V. The OTA's offset
+       over R gave sigma(Ic) of about 0.1 uA, 11 % of the current at 1.2 V.
+     - Input pair 16u/2u and load 8u/4u (four times the area), I0 lowered to 0.7 uA.
+     - project row f_low_mismatch_fast_low_supply
+   * - 14
+     - minor
+     - Supply pushing estimated at about 34 %/V at the 3.0 V end from the simulated thresholds.
+     - None. It is a stretch row, and the replica-biased threshold is the planned cure.
+     - supply_pushing (stretch)
+
+The reviewer found no fault in the self-cascode stacks (ramp of 0.50 to 2.46 V at fast with
+3.0 V and 2.4 V, linearity 2.4 % there), in start-up (first edge 0.28 to 0.44 us), in the supply
+current (about 126 uA at 10 MHz) or in the CPU budget. The reviewer checked the compensation with
+the loop broken at the OTA input by a large inductor and capacitor and found 63 deg at worst.
+That break leaves the input capacitance off the forced node, and our own double-injection
+bench later found the margin at 2.4 V nearer 42 deg with the larger input pair, which the
+5 kOhm zero resistor mended (see the design failures). Not checked by the reviewer: the level
+shifter at VDDL = 1.08 V, power-down entry and current, the sf and fs corners and the duty rows
+under mismatch.

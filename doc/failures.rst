@@ -32,15 +32,18 @@ NB port.
 Timestep too small at the control pin
 -------------------------------------
 
-Several tuning points stopped with "timestep too small" and a trouble node of VCTL, and some
-decks failed their power-down operating point.
+Several tuning and mismatch runs stopped with "timestep too small" and a trouble node of VCTL,
+and some decks failed their power-down operating point.
 
-*Cause.* Not fully understood. Every failing run had a fast Schmitt edge in flight, and
-relaxing the charge tolerance removed the stops.
+*Cause.* Every stop came as the ramp reached the upper threshold, at the Schmitt trigger's
+regenerative switching. With VCTL held only by 1 kOhm and its gate capacitance, or by 1 kOhm
+and 2 pF, Newton iterations at that instant did not converge. Trapezoidal integration and a
+tighter maximum step each cured some runs and broke others.
 
 *Fix.* Every simulation runs with gear integration, reltol 1e-4, chgtol 1e-16 and rshunt 1e12
-(1 TOhm from every node, under 4 pA at 3.6 V). The benches also put 2 pF of pin capacitance on
-VCTL and VREF. Both are set once in the sign-off configuration.
+(1 TOhm from every node, under 4 pA at 3.6 V), set once in the sign-off configuration. The
+benches give VCTL 20 pF, the order of the loop-filter node that drives it in the converter,
+which cleared every run that had failed.
 
 Miller compensation unstable near 1.2 V
 ---------------------------------------
@@ -53,8 +56,36 @@ typical corner, and -75 deg at the slow corner.
 flows through the Miller capacitor into R, a positive path with a gain of about gm1 R = 3 that
 the nulling resistor cannot cancel because 1/gm of the pass device goes to infinity.
 
-*Fix.* The compensation capacitor (1.35 pF of cap_cmim) now goes from the gate to VDD. The
-worst phase margin over the seven control points is 64.9 deg at the slow corner.
+*Fix.* The compensation capacitor (1.35 pF of cap_cmim) now goes from the gate to VDD, with a
+5 kOhm rppd in series for a zero near crossover. The worst phase margin over the seven control
+points is about 71 deg, at the fast corner.
+
+Loop gain overstated by voltage injection
+-----------------------------------------
+
+After the OTA input pair was enlarged, the loop bench found no unity-gain crossing at 1.2 V,
+with abs(T) = 2.1 at 1 GHz.
+
+*Cause.* The loop was broken with a series voltage source between the forced node and the OTA
+input. That is exact only while the input impedance is far above the forced node's, and the
+150 fF of the larger pair is not, so at high frequency the ratio of the two capacitances was
+read as loop gain. The same error had made the margin at 2.4 V look about 20 deg better than
+it was.
+
+*Fix.* The bench injects a series voltage and then a shunt current at the same point and
+combines the two ratios (double injection). On a test loop with a loaded break point the
+combination matched the directly computed loop gain, where voltage injection alone read
+twice too high.
+
+Low-end frequency over 0.8 MHz in mismatch at 3.0 V
+---------------------------------------------------
+
+One of the 30 fast-corner seeds at VDD = 3.0 V ran at 0.813 MHz at Vctl = 1.2 V.
+
+*Cause.* At 1.2 V the OTA offset over R adds to I0, and the 8u/1u input pair gave about
+0.1 uA per sigma, 11 % of the low-end current.
+
+*Fix.* The input pair is 16u/2u and the load 8u/4u, four times the area, and I0 is 0.7 uA.
 
 Fixed cascode bias over a 50 to 1 current range
 -----------------------------------------------
@@ -76,8 +107,7 @@ gave only three rising edges in 14 us, so the tuning figures were not measured.
 *Cause.* The OTA's systematic offset turned out smaller than in the first estimate, so less
 current than expected was added at 1.2 V.
 
-*Fix.* I0 is back at the planned 0.8 uA, which puts f(1.2 V) at 0.39 to 0.46 MHz at the slow
-corner.
+*Fix.* I0 went back up (now 0.7 uA, see below), and the 1.2 V decks run 16 us.
 
 Control vectors lost between runs
 ---------------------------------
@@ -89,3 +119,16 @@ an earlier transient, and ngspice reported "no such variable".
 makes a new current plot.
 
 *Fix.* The frequencies are copied into control variables with set before the next run.
+
+Gain window off center
+----------------------
+
+The first complete corner run gave 10.16 MHz/V at slow with 3.6 V and 18.85 MHz/V at fast with
+3.0 V, so the low end had 1.6 % of margin. A separate check with 5 fF on every block-to-block
+net gave 9.75 MHz/V there.
+
+*Cause.* The hysteresis is not quite ratiometric. It is 0.54 VDD at slow and 0.49 VDD at fast,
+which widens the spread, and extra capacitance on tc lowers every corner alike.
+
+*Fix.* R is 134 um of rppd (about 35 kOhm) instead of 138 um, which raises the gain by about
+3 % at every corner.
