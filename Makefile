@@ -27,6 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 # TUNING LINE at the typical corner
 tune: netlists
 	signoff sim signoff/chevco.toml tune --corner tt
+	@grep '^#' build/signoff/chevco.sim.tune/spec/tune/tt_vdd_*/post.log
 
 unit:
 	python3 -m pytest -q tests

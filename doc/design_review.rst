@@ -38,9 +38,9 @@ Review of the plan
      - serious
      - Power-down release at slow. A weak-inversion pair slewing a large dominant-pole capacitor
        leaves the first edge at 0.9 to 2 us.
-     - The tail is 6 uA into 1.35 pF (about 4.4 V/us). PD holds OUT low until the first ramp
-       reaches the upper threshold. Miller compensation was tried and dropped, see the changed
-       plan below.
+     - The tail is 6 uA into 1.35 pF to VDD (about 4.4 V/us). PD holds OUT low until the first
+       ramp reaches the upper threshold. Miller compensation was tried and dropped, see the
+       changed plan below. The first edge comes 0.43 us after release at slow.
      - wake rows first_edge and settling at every corner, loop row phase_margin
    * - 4
      - serious
@@ -102,8 +102,10 @@ them at the time.
      - serious
      - The loop bench started at 1.35 V, while the Miller-compensated loop is weakest near 1.2 V.
        Simulation confirmed it, with -59 deg at 1.2 V and typical.
-     - The compensation capacitor now goes to VDD. The loop bench runs 1.2, 1.21, 1.225, 1.25,
-       1.35, 1.8 and 2.4 V and reports the worst margin of all of them.
+     - The compensation capacitor now goes to VDD through a 5 kOhm zero resistor. The loop
+       bench runs 1.2, 1.21, 1.225, 1.25, 1.35, 1.8 and 2.4 V and reports the worst margin of all
+       of them (70.7 deg, fast). Every point has a unity-gain crossing, so no transient check of
+       the forced node was needed.
      - loop row phase_margin
 
 Review of the changed plan
