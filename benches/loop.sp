@@ -28,8 +28,8 @@ xcw_sum SUM 0 cparasitic c=6f
 xcw_vp VP 0 cparasitic c=5f
 xcw_x X 0 cparasitic c=3f
 
-* The points below 1.35 V are where the pass device carries little current and the
-* Miller capacitor feeds forward, so the loop is weakest there.
+* Below 1.35 V the pass device carries little current, so its gm and the loop gain change
+* fastest there, and those points are kept with the usual three.
 .control
 foreach point 1.200 1.210 1.225 1.250 1.350 1.800 2.400
   alter vctl_src dc = $point

@@ -5,15 +5,16 @@
 .include benches/fixture.sp
 
 * FIND THE 5 MHZ CONTROL VOLTAGE
+* The probe runs last 4 us, because at slow and 1.5 V the tenth rising edge comes near 2.8 us.
 .control
 save v(OUT) v(HALF) v(VDD)
-tran 0.2n 3u 0 0.5n
+tran 0.2n 4u 0 0.5n
 meas tran edge_a when v(OUT)=v(HALF) rise=4
 meas tran edge_b when v(OUT)=v(HALF) rise=10
 let f1 = 6/(edge_b - edge_a)
 set f1 = "$&f1"
 alter vctl_src dc = 1.7
-tran 0.2n 3u 0 0.5n
+tran 0.2n 4u 0 0.5n
 meas tran edge_a when v(OUT)=v(HALF) rise=4
 meas tran edge_b when v(OUT)=v(HALF) rise=10
 let f2 = 6/(edge_b - edge_a)
