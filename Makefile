@@ -8,13 +8,30 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, and HOME may be empty in CI
 XSCHEM_HOME = $(CURDIR)/build/xschem_home
 
+# Every python3 below, the benches' post scripts too, is the one of this environment, because
+# Debian's own python3 refuses pip installs as externally managed.
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Each drawn cell is one Magic script, layout/CELL.tcl, run in its own folder under build/layout.
+LAYOUTS = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists tune test unit signoff clean
+.PHONY: all venv netlists layout tune test unit signoff clean
 .NOTPARALLEL:
 
 all: netlists tune
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	/usr/bin/env -u PYTHONHOME python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -24,18 +41,35 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+layout: $(LAYOUTS:%=build/layout/%/done)
+
+build/layout/%/done: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.mag || { echo "magic wrote no $*.mag"; tail -20 build/layout/$*/magic.log; exit 1; }
+	touch $@
+
+# KIT RULES (LU.b and wide-line spacing) on every drawn GDS, by KLayout's own Python
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: kitrules
+kitrules: layout
+	@set -- build/layout/*/*.gds; test -e "$$1" || { echo "kitrules: no drawn GDS in build/layout/*/"; exit 1; }; \
+	  $(PYTHON_EXE) layout/kit_rules.py "$$@"
+
 # TUNING LINE at the typical corner
-tune: netlists
+tune: netlists layout venv
 	signoff sim signoff/chevco.toml tune --corner tt
 	@grep '^#' build/signoff/chevco.sim.tune/spec/tune/tt_vdd_*/post.log
 
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout venv
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists layout kitrules unit signoff
 
 clean:
 	rm -rf build

@@ -1,9 +1,14 @@
 * chevco loop: V-to-I loop gain, broken at the OTA input that senses the forced node
+.include spice/control.spice
 .param vctl=1.8
-* Bias, V-to-I and mirror as in vco_core, with X and the OTA input FB brought apart.
-* The loop gain is measured by double injection (a series voltage, then a shunt current at
-* the same point), because the input capacitance of FB is not small against the forced
-* node's own at high frequency and voltage injection alone overstates the gain there.
+
+* The control level (bias, V-to-I and mirror, as vco_core uses it) brings the forced node X and
+* the OTA input SENSE out apart, and the loop is broken between them. The loop gain is measured
+* by double injection (a series voltage, then a shunt current at the same point), because the
+* input capacitance of SENSE is not small against the forced node's own at high frequency and
+* voltage injection alone overstates the gain there.
+
+* SUPPLY AND PINS
 vvdd VDD 0 {vdd}
 vctl_src vctl_s 0 {vctl}
 rctl vctl_s VCTL 1k
@@ -15,18 +20,14 @@ ibias 0 IBIAS 10u
 rbias IBIAS 0 10meg
 vpd PD 0 0
 
-xbias IBIAS PD PDB SUM VDD 0 bias
-xvtoi VCTL VREF X FB IBIAS SUM PD PDB VDD 0 vtoi
-xmirror SUM VP PD PDB VDD 0 mirror
-vinject X FB dc 0 ac 0
-iinject 0 FB dc 0 ac 0
+xcontrol VCTL VREF IBIAS PD X SENSE ICH IDIS VDD 0 control
+vinject X SENSE dc 0 ac 0
+iinject 0 SENSE dc 0 ac 0
 
-* Wire loads as in vco_core
-xcw_pdb PDB 0 cparasitic c=8f
-xcw_ibias IBIAS 0 cparasitic c=3f
-xcw_sum SUM 0 cparasitic c=6f
-xcw_vp VP 0 cparasitic c=5f
-xcw_x X 0 cparasitic c=3f
+* The source drains are held near where the delay stage's switches keep them, because the
+* loop does not pass through them.
+vich ICH 0 {vdd/2}
+vidis IDIS 0 {vdd/2}
 
 * Below 1.35 V the pass device carries little current, so its gm and the loop gain change
 * fastest there, and those points are kept with the usual three.
@@ -38,7 +39,7 @@ foreach point 1.200 1.210 1.225 1.250 1.350 1.800 2.400
   alter vinject acmag = 1
   alter iinject acmag = 0
   ac dec 40 1k 1g
-  let voltage_ratio = -v(X)/v(FB)
+  let voltage_ratio = -v(X)/v(SENSE)
   set voltage_plot = $curplot
 
   * current injection

@@ -1,4 +1,5 @@
 * chevco mismatch_high: whole VCO at Vctl = 2.4 V, one mismatch sample per run
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=2.4 trel=0.2u

@@ -1,4 +1,5 @@
 * chevco mismatch_low: whole VCO at Vctl = 1.2 V, one mismatch sample per run
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.2 trel=0.2u

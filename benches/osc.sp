@@ -1,4 +1,5 @@
 * chevco osc: whole VCO at Vctl = 1.8 V
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.8 trel=0.2u

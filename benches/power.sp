@@ -1,4 +1,5 @@
 * chevco power: average VDD current at 10 MHz
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.8 trel=0.2u

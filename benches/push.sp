@@ -1,4 +1,5 @@
 * chevco push: 5 MHz point, supply stepped by 0.1 V inside 3.0 to 3.6 V
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.5 trel=0.2u

@@ -1,4 +1,5 @@
 * chevco sleep: VDD current with PD held high
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.8 trel=1

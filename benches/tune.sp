@@ -1,4 +1,5 @@
 * chevco tune: whole VCO at nine control voltages from 1.2 to 2.4 V
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.2 trel=0.2u

@@ -1,4 +1,5 @@
 * chevco wake: PD released at 1 us with Vctl = 1.8 V, 12 us after release
+.include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
 .param vctl=1.8 trel=1u

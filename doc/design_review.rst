@@ -155,3 +155,152 @@ bench later found the margin at 2.4 V nearer 42 deg with the larger input pair, 
 5 kOhm zero resistor mended (see the design failures). Not checked by the reviewer: the level
 shifter at VDDL = 1.08 V, power-down entry and current, the sf and fs corners and the duty rows
 under mismatch.
+
+Review of the first circuit
+---------------------------
+
+The landed schematics, benches and recorded runs were read as at a design review, and the cases
+below were simulated on the schematic netlists. Each is mended, and each heading below gives the
+case, its severity, the fix and what covers it now.
+
+Charge sharing in the delay stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Moderate.* At tt and Vctl = 1.8 V the node between the charge switch and its source sat at VDD
+while the switch was off and fell to about 1.7 V when it turned on. The straight part of the
+charge ramp, extrapolated back to switch-on, lay 0.36 V above tc (19 % of the triangle), and the
+discharge side lost 11 %. About 30 % of the triangle was set by the junction capacitance of the
+top devices, which follows the transistor corner and grows when drawn. The new ramp bench
+measured 19.3 % and 11.4 % on the first circuit at tt and Vctl = 2.4 V.
+
+*Fix.* The sources now run all the time and the delay stage steers their current, either onto tc
+or into a dump diode (see the changed plan below). The source drains then move only by the
+difference between the dump node and tc at switch-on, and the stacks and their gate lines are no
+longer disturbed. The schematic loses 2.7 % (charge) and 2.1 % (discharge) at tt.
+
+*Covered by* the ramp bench and the delay's own row ramp_lost (at most 10 % each side), judged on
+the delay's extracted netlist in its own configuration.
+
+Schematics that could not be read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Moderate.* Every pin of every leaf ended in a label on a short stub, and no wire joined two
+devices, so no stack or signal path showed in xschem.
+
+*Fix.* The delay, mirror, schmitt and tcap leaves are redrawn with wires in the stacks and along
+the signal path, and labels only for ports, rails and long nets. The bias, vtoi, chain and lshift
+leaves keep the old form until the datasheet is made.
+
+*Covered by* reading the schematics in xschem.
+
+Loop bench copying vco_core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Minor.* The loop bench repeated the bias, vtoi and mirror instances and five wire loads of
+vco_core, so a change there had to be copied by hand.
+
+*Fix.* The three blocks and their wire loads are one SPICE level (control) whose forced node X and
+OTA input SENSE are separate ports. vco_core ties them to one net, and the loop bench breaks the
+loop between them.
+
+*Covered by* the loop row phase_margin.
+
+Unequal lengths in the I0 mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Minor.* The 10 uA reference diode was 10u/4u and the I0 output 1.4u/8u, so the ratio followed the
+length dependence of the threshold and of DIBL over the corners.
+
+*Fix.* One unit geometry (2u/4u). The reference is eight units in parallel and the output four in
+series, so I0 is 10 uA / 32.
+
+*Covered by* the f_low and f_low_mismatch rows.
+
+Broken text in vtoi.sch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+*Minor.* Two text records ran together, so the compensation comments were not shown.
+
+*Fix.* The records are mended.
+
+*Covered by* reading the schematic in xschem.
+
+Python on a fresh machine
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Serious.* With Debian's own python3 first on the PATH, `.ci/run` stopped at pip with
+"error: externally-managed-environment", so pytest and matplotlib were never installed.
+
+*Fix.* `make venv` makes a virtual environment under build/ (installing python3-venv where it is
+missing) and installs requirements.txt into it. The Makefile puts it first on the PATH, so the
+post scripts of every bench and the unit tests use its interpreter.
+
+*Covered by* `.ci/run` with /usr/bin first on the PATH.
+
+Review of the changed plan for the drawn core
+---------------------------------------------
+
+Drawing the core changed the plan in four places: current steering in the delay stage, reference
+branches at half the output current to pay for it, the charge and discharge source units moved
+into the mirror cell so that each mirror's units share one common-centroid array, and I0 from
+equal units. The changed plan was given, with the specification and nothing else, to one reviewer
+who had no part in it. The reviewer simulated a self-cascode reference with two source units, the
+steering switches and the dump diodes in ngspice at tt, ss -40 C and ff 105 C at both supply
+ends, with ideal reference currents and an ideal 0.6 pF in place of Ct, and checked the rest by
+hand. The reviewer's old cell reproduced the first circuit's fault (0.27 V and 0.23 V jumps at
+20 uA against 0.36 V and 0.21 V in the recorded run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 26 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 15
+     - serious
+     - Removing the charge dump lengthens both ramps, because the old dump shortened them. The
+       reviewer's bench gave 64.8 ns to 81.0 ns for a charge and discharge pair at ss, -40 C,
+       3.6 V and 30 uA, and a gain of 8.3 to 8.4 MHz/V there. Our whole VCO on the schematic
+       gave 9.24 MHz/V and 11.46 MHz at 2.4 V at slow with 3.6 V before the retune.
+     - Ct is 17 x 17 um (0.44 pF) instead of 19 x 19 um. Steering also narrowed the spread, so the
+       schematic now gives 11.15 MHz/V at slow with 3.6 V and 18.80 MHz/V at fast with 3.0 V
+       (ratio 1.69 against the window's 2.0).
+     - tune rows at every corner and both supply ends, on the extracted netlists
+   * - 16
+     - moderate
+     - The supply budget breaks even only at the old Ic. With 18 to 25 % more Ic for 10 MHz the
+       total came to 140.6 to 145.9 uA by hand. Our schematic read 155 uA with steering alone
+       and full-current reference branches.
+     - Half-current reference branches and the smaller Ct. The schematic reads 116.3 uA at
+       10 MHz, tt.
+     - supply_current row
+   * - 17
+     - moderate
+     - Common centroid is impossible with one unit each of summing diode and copy, because a
+       single unit's centroid is its own position. The I0 ratio of 28.57 is no integer product.
+     - Every unit is split into two half-width units (summing diode, copy and discharge source
+       2 : 2 : 4, PMOS diode and charge source 2 : 4). I0 is 10 uA / 32 (eight units in
+       parallel, four in series), chosen lower than half the old value because the smaller Ct
+       raises f(1.2 V).
+     - mirror row ratio_error, f_low_mismatch rows
+   * - 18
+     - minor
+     - A fixed dump diode cannot sit near a threshold over the whole current range (a 2u/2u NMOS
+       gives Vgs of 0.69 to 1.48 V from 0.7 to 40 uA), and the switch's own Vgs sets the source
+       drains. A 4u/2u PMOS dump diode sits at 1.44 V at 40 uA and costs a 48 mV jump (2.7 %).
+     - The dump diodes are sized for the largest Ic instead (NMOS 10u/2u, PMOS 30u/2u), which
+       keeps them inside the range the switches pin.
+     - delay row ramp_lost
+
+The reviewer found no fault in the skew between FB and the locally inverted FBB (the jump stayed
+within -5 to +7 mV at 0.7, 5 and 40 uA at every corner simulated), in the headroom of the
+stacks at ss, -40 C, 3.0 V and 40 uA (charge time within 5 % of ideal), and, by hand, in the
+low-end mismatch (f(1.2 V) about 0.71 MHz at worst after the Ct cut, duty 48.6 to 54.6 %) and in
+start-up after power-down release. Our 30 fast seeds at 3.0 V then gave 0.632 MHz and 49.9 to
+54.6 % on the schematic. Not checked by the reviewer: the OTA's phase margin, the Schmitt
+trigger, the whole VCO, mismatch by simulation, extraction, CI time and the power-down current.
+In power-down the mirror's switches pull the NMOS gate line to VSS and the PMOS gate line to VDD,
+so the always-on sources are off, which the sleep stretch row measures.

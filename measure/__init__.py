@@ -1,5 +1,6 @@
 from .linear import Line, line_fit
 from .loop import UnityGain, phase_margin
+from .ramp import RampLoss, ramp_loss
 from .waveform import (
     Oscillation,
     average_current,

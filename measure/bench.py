@@ -8,6 +8,7 @@ import numpy as np
 
 from .linear import line_fit
 from .loop import phase_margin
+from .ramp import ramp_loss
 from .waveform import average_current, crossings, first_edge, oscillation, release_time, settling, window_mean
 from .wrdata import MeasureError, read_response, read_transient
 
@@ -234,6 +235,19 @@ def bench_sleep(args):
     return [figure("idd_pd_na", current * 1e9)]
 
 
+def bench_ramp(args):
+    path = args.dir / "ramp.txt"
+    time, tc, fb, vdd = read_transient(path, 3)
+    with about(path):
+        loss = ramp_loss(time, tc, fb, supply(vdd))
+    return [
+        figure("charge_lost_pct", loss.charge_pct),
+        figure("discharge_lost_pct", loss.discharge_pct),
+        figure("lost_pct", max(loss.charge_pct, loss.discharge_pct)),
+        figure("triangle_v", loss.triangle),
+    ]
+
+
 BENCHES = {
     "osc": bench_osc,
     "tune": bench_tune,
@@ -244,6 +258,7 @@ BENCHES = {
     "loop": bench_loop,
     "push": bench_push,
     "sleep": bench_sleep,
+    "ramp": bench_ramp,
 }
 
 

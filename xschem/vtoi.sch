@@ -55,13 +55,13 @@ T {mirror load, 32 um2 for offset} -60 -145 0 0 0.2 0.2 {}
 T {mirror load, matched to M3} 300 -145 0 0 0.2 0.2 {}
 T {6 uA tail, sets slew at MP gate} 120 515 0 0 0.2 0.2 {}
 T {COMPENSATION} 640 -110 0 0 0.4 0.4 {}
-T {1.35 pF to VDD, dominant pole at MP gate}
-T {5 kOhm zero near crossover, 75 deg at slow} 660 295 0 0 0.2 0.2 {} 660 75 0 0 0.2 0.2 {}
+T {1.35 pF to VDD, dominant pole at MP gate} 660 75 0 0 0.2 0.2 {}
+T {5 kOhm zero near crossover, 75 deg at slow} 660 295 0 0 0.2 0.2 {}
 T {PASS DEVICE AND COPY} 640 -550 0 0 0.4 0.4 {}
-T {MP self-cascode top, 40 uA at 0.6 V} 1020 -145 0 0 0.2 0.2 {}
-T {pass device MP, self-cascode bottom} 1020 -365 0 0 0.2 0.2 {}
-T {Iv copy, same as MP, ratio 1} 1380 -145 0 0 0.2 0.2 {}
-T {Iv copy bottom, same as MPB} 1380 -365 0 0 0.2 0.2 {}
+T {MP self-cascode top, unit 1 of 2, 40 uA at 0.6 V} 1020 -145 0 0 0.2 0.2 {}
+T {pass device MP, self-cascode bottom, unit 1 of 2} 1020 -365 0 0 0.2 0.2 {}
+T {Iv copy, one unit of MP, ratio 1/2} 1380 -145 0 0 0.2 0.2 {}
+T {Iv copy bottom, one unit} 1380 -365 0 0 0.2 0.2 {}
 T {LOOP RESISTOR} 1000 110 0 0 0.4 0.4 {}
 T {35 kOhm centers K at 14 MHz/V} 1020 295 0 0 0.2 0.2 {}
 T {PD holds MP gate at VDD} 660 -365 0 0 0.2 0.2 {}
@@ -81,10 +81,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -220 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -220 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 440 0 0 {name=MT l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -220 0 0 {name=MPA l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -440 0 0 {name=MPB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -220 0 0 {name=MCA l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -440 0 0 {name=MCB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -220 0 0 {name=MPA1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -440 0 0 {name=MPB1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -220 0 0 {name=MCA l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -440 0 0 {name=MCB l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1080 220 0 0 {name=R w=1u l=134u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -440 0 0 {name=MPD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 160 0 1 {name=p11 lab=D1}
@@ -136,3 +136,23 @@ N 720 190 720 160 {lab=GZ}
 N 720 250 720 280 {lab=VDD}
 C {lab_pin.sym} 720 160 0 1 {name=p90 lab=GZ}
 C {lab_pin.sym} 720 280 0 1 {name=p91 lab=VDD}
+N 1100 -850 1100 -820 {lab=X}
+N 1060 -880 1020 -880 {lab=G}
+N 1100 -910 1100 -940 {lab=S1}
+N 1100 -880 1180 -880 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -880 0 0 {name=MPA2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -820 0 1 {name=p1000 lab=X}
+C {lab_pin.sym} 1020 -880 0 0 {name=p1001 lab=G}
+C {lab_pin.sym} 1100 -940 0 1 {name=p1002 lab=S1}
+C {lab_pin.sym} 1180 -880 0 1 {name=p1003 lab=VDD}
+T {MP self-cascode top, unit 2} 1140 -840 0 0 0.2 0.2 {}
+N 1100 -1070 1100 -1040 {lab=S1}
+N 1060 -1100 1020 -1100 {lab=G}
+N 1100 -1130 1100 -1160 {lab=VDD}
+N 1100 -1100 1180 -1100 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -1100 0 0 {name=MPB2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -1040 0 1 {name=p1004 lab=S1}
+C {lab_pin.sym} 1020 -1100 0 0 {name=p1005 lab=G}
+C {lab_pin.sym} 1100 -1160 0 1 {name=p1006 lab=VDD}
+C {lab_pin.sym} 1180 -1100 0 1 {name=p1007 lab=VDD}
+T {MP self-cascode bottom, unit 2} 1140 -1060 0 0 0.2 0.2 {}

@@ -1,0 +1,17 @@
+* chevco control current: bias, V-to-I and the mirrors that copy Ic into the delay stage
+
+* X is the forced node and SENSE the OTA input. vco_core ties them together, and the loop
+* bench breaks the loop between them.
+.subckt control VCTL VREF IBIAS PD X SENSE ICH IDIS VDD VSS
+xbias IBIAS PD PDB SUM VDD VSS bias
+xvtoi VCTL VREF X SENSE IBIAS SUM PD PDB VDD VSS vtoi
+xmirror SUM ICH IDIS PD PDB VDD VSS mirror
+
+* WIRE LOADS
+* Estimates at 0.1 fF per um of minimum-width Metal2 over field oxide, fringe included, with the
+* kit's cparasitic, so they follow its capacitance corner.
+xcw_pdb PDB VSS cparasitic c=6f      ; 60 um, bias to the V-to-I and the mirror
+xcw_ibias IBIAS VSS cparasitic c=3f  ; 30 um, bias to the OTA tail
+xcw_sum SUM VSS cparasitic c=6f      ; 60 um, I0 and the Iv copy to the summing diode
+xcw_x X VSS cparasitic c=3f          ; 30 um, pass device to R and the OTA input
+.ends
