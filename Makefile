@@ -20,7 +20,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout tune test unit signoff clean
+.PHONY: all venv netlists layout tune test unit signoff crossings clean
 .NOTPARALLEL:
 
 all: netlists tune
@@ -70,6 +70,14 @@ signoff: netlists layout venv
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: netlists layout kitrules unit signoff
+
+# CROSSINGS
+# Once outside CI: each block's shortest bench at the crossings of process, supply, temperature
+# and passives. Misses are recorded too, so the verdict does not stop the copy.
+crossings: netlists layout venv
+	-signoff run crossings/crossings.toml --only spec | tee build/crossings.log
+	mkdir -p runs/crossings
+	cp build/signoff/crossings/spec/table.md build/signoff/crossings/spec/values.csv runs/crossings/
 
 clean:
 	rm -rf build

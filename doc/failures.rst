@@ -132,3 +132,44 @@ which widens the spread, and extra capacitance on tc lowers every corner alike.
 
 *Fix.* R is 134 um of rppd (about 35 kOhm) instead of 138 um, which raises the gain by about
 3 % at every corner.
+
+Gain below the window after current steering
+--------------------------------------------
+
+With the steering delay stage in place and nothing else changed, the tuning bench gave
+9.24 MHz/V and 11.46 MHz at 2.4 V at slow with 3.6 V (schematic, tcap 19 x 19 um).
+
+*Cause.* The charge that the old switches dumped onto tc at every switch-on had shortened both
+ramps by about a sixth. Steering removed it, so every ramp took longer.
+
+*Fix.* Ct is 17 x 17 um (0.44 pF). Steering also removed a share of the triangle that followed
+the transistor corner, so the spread between the gain extremes fell from 1.86 to 1.69, and the
+schematic gives 11.15 to 18.80 MHz/V over the corners and supply ends.
+
+Supply current over the limit with steering
+-------------------------------------------
+
+The first steering delay stage, with the old full-current reference branches, drew 155 uA at
+10 MHz, tt and 3.3 V, against 140 uA.
+
+*Cause.* The sources run all the time, so the charge source draws Ic in both half periods and the
+discharge sink draws Ic from its dump diode while tc charges. That adds about Ic, some 25 uA at
+10 MHz.
+
+*Fix.* The reference branches carry half the output current (summing diode and copy two
+half-units against four in the discharge source, PMOS diode two against four in the charge
+source, Iv copy one unit against two in the pass device, I0 halved). With the smaller Ct the
+schematic reads 116.3 uA.
+
+Hysteresis read low on a bench without Ct
+-----------------------------------------
+
+The first Schmitt-trigger bench drove IN through 10 kOhm alone, and the fast corner at 3.0 V read
+a hysteresis of 0.476 VDD, under the 0.48 that the gain budget needs, against 0.489 VDD in the
+whole VCO.
+
+*Cause.* At each switching instant the output's edge couples through the input devices' gate
+capacitance into IN, and with nothing but 10 kOhm there IN moved by 10 to 25 mV, so both
+thresholds read closer together.
+
+*Fix.* The bench puts a cap_cmim of Ct's size on IN, as tc has in the VCO.

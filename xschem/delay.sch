@@ -4,91 +4,104 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=q0 lab=FB}
-C {opin.sym} -400 40 0 0 {name=q1 lab=TC}
-C {iopin.sym} -400 80 0 0 {name=q2 lab=ICH}
-C {iopin.sym} -400 120 0 0 {name=q3 lab=IDIS}
-C {ipin.sym} -400 160 0 0 {name=q4 lab=PD}
-C {iopin.sym} -400 200 0 0 {name=q5 lab=VDD}
-C {iopin.sym} -400 240 0 0 {name=q6 lab=VSS}
-N 220 250 220 280 {lab=FBB}
-N 180 220 140 220 {lab=FB}
-N 220 190 220 160 {lab=VDD}
-N 220 220 300 220 {lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 280 0 1 {name=p1120 lab=FBB}
-C {lab_pin.sym} 140 220 0 0 {name=p1121 lab=FB}
-C {lab_pin.sym} 220 160 0 1 {name=p1122 lab=VDD}
-C {lab_pin.sym} 300 220 0 1 {name=p1123 lab=VDD}
-N 580 190 580 160 {lab=FBB}
-N 540 220 500 220 {lab=FB}
-N 580 250 580 280 {lab=VSS}
-N 580 220 660 220 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 220 0 0 {name=MIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 160 0 1 {name=p1124 lab=FBB}
-C {lab_pin.sym} 500 220 0 0 {name=p1125 lab=FB}
-C {lab_pin.sym} 580 280 0 1 {name=p1126 lab=VSS}
-C {lab_pin.sym} 660 220 0 1 {name=p1127 lab=VSS}
-N 940 250 940 280 {lab=TC}
-N 900 220 860 220 {lab=FB}
-N 940 190 940 160 {lab=ICH}
-N 940 220 1020 220 {lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 220 0 0 {name=MPA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 280 0 1 {name=p1128 lab=TC}
-C {lab_pin.sym} 860 220 0 0 {name=p1129 lab=FB}
-C {lab_pin.sym} 940 160 0 1 {name=p1130 lab=ICH}
-C {lab_pin.sym} 1020 220 0 1 {name=p1131 lab=VDD}
-N 1300 250 1300 280 {lab=DP}
-N 1260 220 1220 220 {lab=FBB}
-N 1300 190 1300 160 {lab=ICH}
-N 1300 220 1380 220 {lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 220 0 0 {name=MPD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 280 0 1 {name=p1132 lab=DP}
-C {lab_pin.sym} 1220 220 0 0 {name=p1133 lab=FBB}
-C {lab_pin.sym} 1300 160 0 1 {name=p1134 lab=ICH}
-C {lab_pin.sym} 1380 220 0 1 {name=p1135 lab=VDD}
-N 1660 190 1660 160 {lab=DP}
-N 1620 220 1580 220 {lab=DP}
-N 1660 250 1660 280 {lab=VSS}
-N 1660 220 1740 220 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 220 0 0 {name=MDP l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 160 0 1 {name=p1136 lab=DP}
-C {lab_pin.sym} 1580 220 0 0 {name=p1137 lab=DP}
-C {lab_pin.sym} 1660 280 0 1 {name=p1138 lab=VSS}
-C {lab_pin.sym} 1740 220 0 1 {name=p1139 lab=VSS}
-N 2020 190 2020 160 {lab=TC}
-N 1980 220 1940 220 {lab=FB}
-N 2020 250 2020 280 {lab=IDIS}
-N 2020 220 2100 220 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 220 0 0 {name=MNA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 160 0 1 {name=p1140 lab=TC}
-C {lab_pin.sym} 1940 220 0 0 {name=p1141 lab=FB}
-C {lab_pin.sym} 2020 280 0 1 {name=p1142 lab=IDIS}
-C {lab_pin.sym} 2100 220 0 1 {name=p1143 lab=VSS}
-N 2380 190 2380 160 {lab=DN}
-N 2340 220 2300 220 {lab=FBB}
-N 2380 250 2380 280 {lab=IDIS}
-N 2380 220 2460 220 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 220 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 160 0 1 {name=p1144 lab=DN}
-C {lab_pin.sym} 2300 220 0 0 {name=p1145 lab=FBB}
-C {lab_pin.sym} 2380 280 0 1 {name=p1146 lab=IDIS}
-C {lab_pin.sym} 2460 220 0 1 {name=p1147 lab=VSS}
-N 2740 250 2740 280 {lab=DN}
-N 2700 220 2660 220 {lab=DN}
-N 2740 190 2740 160 {lab=VDD}
-N 2740 220 2820 220 {lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 220 0 0 {name=MDN l=2u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2740 280 0 1 {name=p1148 lab=DN}
-C {lab_pin.sym} 2660 220 0 0 {name=p1149 lab=DN}
-C {lab_pin.sym} 2740 160 0 1 {name=p1150 lab=VDD}
-C {lab_pin.sym} 2820 220 0 1 {name=p1151 lab=VDD}
-N 220 450 220 420 {lab=TC}
-N 180 480 140 480 {lab=PD}
-N 220 510 220 540 {lab=VSS}
-N 220 480 300 480 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MRS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 420 0 1 {name=p1152 lab=TC}
-C {lab_pin.sym} 140 480 0 0 {name=p1153 lab=PD}
-C {lab_pin.sym} 220 540 0 1 {name=p1154 lab=VSS}
-C {lab_pin.sym} 300 480 0 1 {name=p1155 lab=VSS}
+N -540 0 -460 0 {lab=FB}
+N -460 -60 -460 0 {lab=FB}
+N -460 0 -460 60 {lab=FB}
+N -460 -60 -420 -60 {lab=FB}
+N -460 60 -420 60 {lab=FB}
+N -540 -300 -380 -300 {lab=VDD}
+N -380 -300 -380 -90 {lab=VDD}
+N -380 -30 -380 0 {lab=FBB}
+N -380 0 -380 30 {lab=FBB}
+N -380 0 -280 0 {lab=FBB}
+N -380 90 -380 300 {lab=VSS}
+N -540 300 -380 300 {lab=VSS}
+N -380 -60 -300 -60 {lab=VDD}
+N -380 60 -300 60 {lab=VSS}
+N 160 -330 160 -270 {lab=ICH}
+N 20 -270 160 -270 {lab=ICH}
+N 160 -270 300 -270 {lab=ICH}
+N 20 -270 20 -230 {lab=ICH}
+N 300 -270 300 -230 {lab=ICH}
+N -60 -200 -20 -200 {lab=FBB}
+N 20 -200 100 -200 {lab=VDD}
+N 20 -170 -30 -170 {lab=DP}
+N -30 -170 -80 -170 {lab=DP}
+N -80 -170 -120 -170 {lab=DP}
+N -80 -170 -80 -140 {lab=DP}
+N -120 -110 -120 -80 {lab=VSS}
+N -200 -140 -120 -140 {lab=VSS}
+N 220 -200 260 -200 {lab=FB}
+N 220 -200 220 0 {lab=FB}
+N 220 0 220 200 {lab=FB}
+N 220 200 260 200 {lab=FB}
+N 300 -200 380 -200 {lab=VDD}
+N 300 -170 300 0 {lab=TC}
+N 300 0 300 170 {lab=TC}
+N 300 0 500 0 {lab=TC}
+N 500 0 640 0 {lab=TC}
+N 500 0 500 30 {lab=TC}
+N 420 60 460 60 {lab=PD}
+N 500 90 500 120 {lab=VSS}
+N 500 60 580 60 {lab=VSS}
+N 300 200 380 200 {lab=VSS}
+N -60 200 -20 200 {lab=FBB}
+N 20 200 100 200 {lab=VSS}
+N 20 170 -30 170 {lab=DN}
+N -30 170 -80 170 {lab=DN}
+N -80 170 -120 170 {lab=DN}
+N -80 140 -80 170 {lab=DN}
+N -120 80 -120 110 {lab=VDD}
+N -200 140 -120 140 {lab=VDD}
+N 20 230 20 270 {lab=IDIS}
+N 300 230 300 270 {lab=IDIS}
+N 20 270 160 270 {lab=IDIS}
+N 160 270 300 270 {lab=IDIS}
+N 160 270 160 330 {lab=IDIS}
+T {INVERTER} -520 -380 0 0 0.4 0.4 {}
+T {2x MIN, PMOS mobility} -480 -125 0 0 0.2 0.2 {}
+T {light load on FB} -480 105 0 0 0.2 0.2 {}
+T {CHARGE STEERING} -20 -420 0 0 0.4 0.4 {}
+T {drop small at top Ic} 320 -150 0 0 0.2 0.2 {}
+T {same as MPA} 40 -150 0 0 0.2 0.2 {}
+T {sized for largest Ic} -140 -230 0 1 0.2 0.2 {}
+T {DISCHARGE STEERING} -20 400 0 0 0.4 0.4 {}
+T {half MPA, NMOS mobility} 320 245 0 0 0.2 0.2 {}
+T {same as MNA} 40 245 0 0 0.2 0.2 {}
+T {sized for largest Ic} -140 215 0 1 0.2 0.2 {}
+T {RESET} 440 -80 0 0 0.4 0.4 {}
+T {tc to VSS in power-down} 520 140 0 0 0.2 0.2 {}
+C {ipin.sym} -540 0 0 0 {name=p1 lab=FB}
+C {opin.sym} 640 0 0 0 {name=p2 lab=TC}
+C {iopin.sym} 160 -330 3 0 {name=p3 lab=ICH}
+C {iopin.sym} 160 330 1 0 {name=p4 lab=IDIS}
+C {ipin.sym} 420 60 0 0 {name=p5 lab=PD}
+C {iopin.sym} -540 -300 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -540 300 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -60 0 0 {name=MIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 60 0 0 {name=MIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -200 0 0 {name=MPA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -140 0 1 {name=MDP l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 200 0 0 {name=MNA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 140 0 1 {name=MDN l=2u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 60 0 0 {name=MRS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 0 0 1 {name=p8 lab=FBB}
+C {lab_pin.sym} -300 -60 0 1 {name=p9 lab=VDD}
+C {lab_pin.sym} -300 60 0 1 {name=p10 lab=VSS}
+C {lab_pin.sym} -60 -200 0 0 {name=p11 lab=FBB}
+C {lab_pin.sym} 100 -200 0 1 {name=p12 lab=VDD}
+C {lab_wire.sym} -30 -170 0 0 {name=p13 lab=DP}
+C {lab_pin.sym} -120 -80 0 1 {name=p14 lab=VSS}
+C {lab_pin.sym} -200 -140 0 0 {name=p15 lab=VSS}
+C {lab_pin.sym} 220 0 0 0 {name=p16 lab=FB}
+C {lab_pin.sym} 380 -200 0 1 {name=p17 lab=VDD}
+C {lab_pin.sym} 500 120 0 1 {name=p18 lab=VSS}
+C {lab_pin.sym} 580 60 0 1 {name=p19 lab=VSS}
+C {lab_pin.sym} 380 200 0 1 {name=p20 lab=VSS}
+C {lab_pin.sym} -60 200 0 0 {name=p21 lab=FBB}
+C {lab_pin.sym} 100 200 0 1 {name=p22 lab=VSS}
+C {lab_wire.sym} -30 170 0 0 {name=p23 lab=DN}
+C {lab_pin.sym} -120 80 0 1 {name=p24 lab=VDD}
+C {lab_pin.sym} -200 140 0 0 {name=p25 lab=VDD}
