@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt
 POINT = re.compile(r"^# vctl ([0-9.]+) V\s+f ([0-9.eE+-]+) MHz")
 
 
-def main(run_folder="build/signoff/chevco/spec/tune", output="doc/tuning.png"):
+def main(run_folder="build/signoff/chevco/spec/tune", output="doc/tuning.png",
+         title="chevco tuning, drawn core extracted, other blocks schematic"):
     folders = sorted(Path(run_folder).glob("*_vdd_*"))
     if not folders:
         sys.exit(f"no tuning runs under {run_folder}")
@@ -29,7 +30,7 @@ def main(run_folder="build/signoff/chevco/spec/tune", output="doc/tuning.png"):
     axes.axhline(12, color="grey", linestyle=":")
     axes.set_xlabel("Vctl (V)")
     axes.set_ylabel("f (MHz)")
-    axes.set_title("chevco tuning, schematic with estimated wire loads")
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

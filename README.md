@@ -5,71 +5,120 @@ chevco is a current-starved ring VCO hard macro in IHP SG13G2, built on sg13_hv 
 switched-capacitor converter from below 0.8 MHz at Vctl = 1.2 V to above 12 MHz at 2.4 V, and
 its selling point is a straight tuning line.
 
-A base current I0 (0.7 uA, mirrored from the 10 uA reference on IBIAS) is added to
-Iv = (Vctl - Vref)/R, which an OTA forces across a 35 kOhm rppd resistor to the 1.2 V VREF pin.
-Self-cascode mirrors copy the sum into the charge and discharge sources of a current-starved
-inverter, which ramps a 0.54 pF cap_cmim between the thresholds of a six-transistor Schmitt
-trigger. An inverter chain closes the ring and buffers OUT. The gain is K = 1/(2 R Ct dV), where
-dV is the Schmitt hysteresis.
+A base current of about 0.31 uA (I0, mirrored from the 10 uA reference on IBIAS through equal
+units, eight in parallel against four in series) is added to half of Iv = (Vctl - Vref)/R, which
+an OTA forces across a 35 kOhm rppd resistor to the 1.2 V VREF pin. Self-cascode mirrors copy
+the sum, at twice its value, into a charge and a discharge source that run all the time. The
+delay stage steers each current either onto a 0.44 pF cap_cmim (Ct, tc) or into a dump diode, so
+the source drains hardly move at switch-on and the triangle between the thresholds of a
+six-transistor Schmitt trigger is set by Ct. An inverter chain closes the ring and buffers OUT.
+The gain is K = 1/(2 R Ct dV), where dV is the Schmitt hysteresis.
 
 ```
  IBIAS 10u -> [bias] --I0--------------------------+
                  |                                 v
- VCTL -> [vtoi: OTA, pass device, R to VREF] --Iv--> SUM -> [mirror] --vn, vp--> [delay] --tc--> [schmitt] -> [chain] -> OUT
- VREF <---'                                                                        ^   |                          |
-                                                                     [tcap] Ct ----+   +--------- fb <-------------+
- PD ---> every block (bias off, tc to VSS, OUT low)                                                           OUT -> [lshift] -> LCLK (VDDL)
+ VCTL -> [vtoi: OTA, pass device, R to VREF] -Iv/2-> SUM -> [mirror] --ICH, IDIS--> [delay] --tc--> [schmitt] -> [chain] -> OUT
+ VREF <---'                                                                           ^   |                          |
+                                                                        [tcap] Ct ----+   +--------- fb <------------+
+ PD ---> every block (sources off, tc to VSS, OUT low)                                                       OUT -> [lshift] -> LCLK (VDDL)
 ```
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device.
-The levels above them (`spice/vco_core.spice`, `spice/chevco.spice`) are hand-written SPICE and
-carry estimated wire loads. The testbenches in `benches/` are plain ngspice decks, and `measure/`
-is the Python that turns their waveforms into figures.
+The levels above them (`spice/control.spice` for bias, vtoi and mirror, `spice/vco_core.spice`,
+`spice/chevco.spice`) are hand-written SPICE and carry estimated loads for the wires between
+blocks. The testbenches in `benches/` are plain ngspice decks, and `measure/` is the Python that
+turns their waveforms into figures.
+
+## Drawn core
+
+The mirror, the delay stage, Ct and the Schmitt trigger are drawn, each by one Magic Tcl script in
+`layout/` that uses Magic's own IHP device generators. Each has its own sign-off configuration
+of kind analog (zero DRC errors on the kit's KLayout deck, an LVS match, and one row on the
+block alone, judged on its extracted netlist), and `signoff/chevco.toml` simulates every row on
+their extracted netlists.
+
+| cell | contents | size (um) | own row | worst, extracted |
+|---|---|---|---|---|
+| mirror | NMOS array N S K N N K S N and PMOS array C P C C P C, one dummy at each row end | 35.0 x 45.7 | copy ratio at 18 uA, 30 seeds a corner, at most 5 % | 2.69 % (slow) |
+| delay | two steering pairs with their dump diodes, FBB inverter, tc reset | 21.1 x 11.3 | share of the triangle lost at a ramp start, at most 10 % | 2.53 % (tt) |
+| tcap | one cap_cmim 17 x 17 um, bottom plate on VSS | 18.2 x 18.2 | capacitance on TC against the schematic's, at most 2 % | 0.91 % (fast) |
+| schmitt | six-transistor Schmitt trigger, halves mirrored about the output | 5.6 x 7.4 | hysteresis 0.48 to 0.56 of VDD | 0.489 (fast, 3.0 V) |
+
+The extracted capacitance on tc is 439.8 fF at tt (483.0 fF slow, 396.6 fF fast), 0.8 % above the
+schematic's cap_cmim. A planted layout fault (a via left out in the Schmitt trigger's script) is
+caught by LVS. `layout/kit_rules.py` measures two of the kit's rules on every drawn GDS by itself:
+every N+ area outside a well within 20 um of a substrate tie (LU.b), and the spacing beside wide
+lines on Metal1 to Metal5 and TopMetal2. The kit's KLayout deck, run on the script's failing test
+layouts, reported none of their wide-line spacing faults, because its check shields the
+neighbouring line, so this script is the check that catches them.
+
+![Drawn core: delay, mirror, schmitt, tcap](doc/layout.png)
 
 ## Results
 
-All figures below come from the run recorded in `runs/first-cut` (a whole sign-off run of the
-schematic with estimated wire loads). No block is drawn yet, so no figure comes from an
-extracted layout, and the Verilog-A model does not exist yet. The corners are tt (3.3 V, 27 C),
-slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 105 C, bcs passives). The tuning rows
-are run at 3.0 and 3.6 V at every corner.
+All figures below come from the run recorded in `runs/drawn-core`, a whole sign-off run with the
+mirror, delay, tcap and schmitt cells simulated from their extracted netlists and bias, vtoi,
+chain and lshift from their schematics with estimated wire loads. Signoff marks these rows "on the
+schematic" because some blocks are not drawn, so the table says "extracted core". The Verilog-A
+model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives)
+and fast (ff, 3.6 V, 105 C, bcs passives). The tuning rows are run at 3.0 and 3.6 V at every
+corner.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| OUT swing at 1.8 V | at least 90 % | 101.7 % | fast | schematic |
-| f at 1.2 V | at most 0.8 MHz | 0.538 MHz | fast, 3.0 V | schematic |
-| f at 2.4 V | at least 12 MHz | 12.92 MHz | slow, 3.6 V | schematic |
-| gain | 10 to 20 MHz/V | 10.46 to 19.41 MHz/V | slow 3.6 V, fast 3.0 V | schematic |
-| linearity | at most 4 % of span | 1.93 % | fast, 3.0 V | schematic |
-| duty at 1.2 V and 2.4 V | 40 to 60 % | 51.5 to 53.2 % | every corner | schematic |
-| f at 1.2 V, 30 seeds a corner | at most 0.8 MHz | 0.523 MHz | fast | schematic |
-| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.627 MHz | fast, 3.0 V | schematic |
-| duty at 1.2 V, 30 seeds a corner | 40 to 60 % | 49.2 to 54.1 % | slow | schematic |
-| duty at 2.4 V, 30 seeds a corner | 40 to 60 % | 51.0 to 53.4 % | fast | schematic |
-| first edge after PD release | at most 1 us | 0.425 us | slow | schematic |
-| frequency error 5 us after release | at most 2 % | 0.009 % | slow | schematic |
-| supply current at 10 MHz, 3.3 V, 27 C | at most 140 uA | 126.3 uA | tt | schematic |
-| V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 70.7 deg | fast | schematic |
-| supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.2 %/V | tt | schematic |
-| power-down current at 105 C (stretch) | at most 100 nA | 2.6 nA | fast | schematic |
+| OUT swing at 1.8 V | at least 90 % | 101.7 % | fast | extracted core |
+| f at 1.2 V | at most 0.8 MHz | 0.520 MHz | fast, 3.0 V | extracted core |
+| f at 2.4 V | at least 12 MHz | 13.71 MHz | slow, 3.6 V | extracted core |
+| gain | 10 to 20 MHz/V | 11.12 to 18.82 MHz/V | slow 3.6 V, fast 3.0 V | extracted core |
+| linearity | at most 4 % of span | 2.75 % | fast, 3.0 V | extracted core |
+| duty at 1.2 V and 2.4 V | 40 to 60 % | 50.6 to 51.8 % | every corner | extracted core |
+| f at 1.2 V, 30 seeds a corner | at most 0.8 MHz | 0.520 MHz | fast | extracted core |
+| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.626 MHz | fast, 3.0 V | extracted core |
+| duty at 1.2 V, 30 seeds a corner | 40 to 60 % | 46.3 to 53.9 % | slow | extracted core |
+| duty at 2.4 V, 30 seeds a corner | 40 to 60 % | 49.5 to 51.3 % | fast | extracted core |
+| first edge after PD release | at most 1 us | 0.570 us | slow | extracted core |
+| frequency error 5 us after release | at most 2 % | 0.012 % | slow | extracted core |
+| supply current at 10 MHz, 3.3 V, 27 C | at most 140 uA | 116.2 uA | tt | extracted core |
+| V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 71.2 deg | fast | extracted core |
+| supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.1 %/V | tt | extracted core |
+| power-down current at 105 C (stretch) | at most 100 nA | 2.9 nA | fast | extracted core |
 | model against transistors | at most 3 % | not built | | |
 | counter, logic bench, reset test, flow | see the specification | not built | | |
 
+| corner | VDD | K (MHz/V) | margin to the window | f(1.2 V) | f(2.4 V) | linearity |
+|---|---|---|---|---|---|---|
+| tt | 3.0 | 15.59 | 22 % below 20 | 0.449 | 19.25 | 2.41 % |
+| tt | 3.6 | 13.51 | 35 % above 10 | 0.369 | 16.64 | 1.87 % |
+| slow | 3.0 | 12.79 | 28 % above 10 | 0.384 | 15.81 | 2.13 % |
+| slow | 3.6 | 11.12 | 11 % above 10 | 0.316 | 13.71 | 1.72 % |
+| fast | 3.0 | 18.82 | 6 % below 20 | 0.520 | 23.24 | 2.75 % |
+| fast | 3.6 | 16.33 | 18 % below 20 | 0.433 | 20.11 | 2.17 % |
+
 ![Tuning lines](doc/tuning.png)
 
+The crossings of process, supply, temperature and passives are recorded in `runs/crossings`.
 Every row that is not met, and every part of the specification that is not built yet, is listed
 in `signoff/pending`, which CI prints. The design failures met so far are noted in
-`doc/failures.rst` and the review of the plan in `doc/design_review.rst`.
+`doc/failures.rst`, and the reviews of the plan and of the first circuit in
+`doc/design_review.rst`.
 
 ## Commands
 
-`make` netlists the schematics into `build/` and runs the tuning bench at the typical corner.
-`make test` is what CI runs: the netlists, the unit tests of `measure/` and `signoff run` on every
-configuration in `signoff/`. `.ci/run` installs the Python packages of `requirements.txt`, calls
-`make test`, prints `signoff/pending` and its own wall time.
+`make` netlists the schematics, draws the layouts into `build/` and runs the tuning bench at the
+typical corner. `make test` is what CI runs: the netlists, the layouts, the kit-rule script on
+every drawn GDS, the unit tests and `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs what is missing (make, patch, python3-venv), makes the virtual environment
+under `build/venv` with the packages of `requirements.txt`, calls `make test`, prints
+`signoff/pending` and its own wall time. Every python3 that the Makefile starts, the benches'
+post scripts included, is that environment's. `make crossings` runs the crossing configuration
+in `crossings/` (outside CI) and copies its table into `runs/crossings`. The layout picture is
+drawn by `$PYTHON_EXE doc/plot_layout.py build/layout/*/*.gds` and the tuning plot by
+`build/venv/bin/python3 doc/plot_tuning.py` after a sign-off run.
 
-The project needs these tools on the path: ngspice, xschem, make, patch, python3 and `signoff`.
-`signoff` is the project's sign-off tool. It runs the benches at every corner and judges each
-figure against `signoff/chevco.limits.toml`, a copy of the locked limits. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+The project needs these tools on the path: ngspice, xschem, magic, netgen, klayout, make, patch,
+python3 and `signoff`, and a Python with KLayout's module in `$PYTHON_EXE` (default
+/opt/eda/bin/python3) for the kit-rule script. `signoff` is the project's sign-off tool. It runs
+the benches at every corner and judges each figure against `signoff/chevco.limits.toml`, a copy
+of the locked limits, and for a drawn block it also runs DRC, LVS and extraction. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list.
