@@ -4,7 +4,7 @@
 vtc TC 0 dc {vdd/2} ac 1
 vref REF 0 dc {vdd/2} ac 1
 xdut TC 0 tcap
-xref REF 0 cap_cmim w=17u l=17u m=1
+xref REF 0 cap_cmim w=17u l=17u
 
 .control
 ac lin 1 1meg 1meg
