@@ -173,3 +173,16 @@ capacitance into IN, and with nothing but 10 kOhm there IN moved by 10 to 25 mV,
 thresholds read closer together.
 
 *Fix.* The bench puts a cap_cmim of Ct's size on IN, as tc has in the VCO.
+
+Copy ratio 10 % high at the low end
+-----------------------------------
+
+With 8u/0.5u NMOS top devices the mirror's bench gave 1.10 (ICH) and 1.09 (IDIS) against twice
+the current into SUM at 0.35 uA and tt, with no mismatch, and 11.9 % at slow.
+
+*Cause.* At 0.35 uA the mirror runs in weak inversion, and the short top devices have little
+output resistance there. The summing diode's drain sits near 0.6 V while VP and IDIS sit near
+2.3 to 2.6 V, and that difference set the ratio.
+
+*Fix.* The NMOS top devices are 8u/1.5u. The error at 0.35 uA fell to 3.6 %, and the tuning line
+and the gain at slow and fast were unchanged within 0.3 %.
