@@ -186,3 +186,25 @@ output resistance there. The summing diode's drain sits near 0.6 V while VP and 
 
 *Fix.* The NMOS top devices are 8u/1.5u. The error at 0.35 uA fell to 3.6 %, and the tuning line
 and the gain at slow and fast were unchanged within 0.3 %.
+
+NWell tie out of reach in the mirror
+------------------------------------
+
+The first mirror layout tied its NWell only along the top rail, and the kit's deck flagged LU.a,
+because the lowest PMOS diffusion lay 28 um from that tie against a 20 um reach.
+
+*Cause.* The 20 um top devices make the PMOS array about 25 um tall.
+
+*Fix.* Each side of the PMOS array carries an NWell tie up its full height, strapped to the
+dummies' rail.
+
+Midpoint tracks short of the longer NMOS tops
+---------------------------------------------
+
+After the NMOS top devices went from 0.5 um to 1.5 um, the mirror failed DRC (M2.c1, M2.d) and
+LVS (four extra nets).
+
+*Cause.* The source vias of the top devices moved out with the longer gate, past the ends of the
+Metal2 midpoint tracks, so four units' midpoints were left unconnected.
+
+*Fix.* The tracks' ends follow the top device's length in the script.
