@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK = ihp-sg13g2
 
 CELLS = bias vtoi mirror delay tcap schmitt chain lshift
@@ -20,7 +22,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout tune test unit signoff crossings clean
+.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve record plots clean
 .NOTPARALLEL:
 
 all: netlists tune
@@ -51,12 +53,54 @@ build/layout/%/done: layout/%.tcl
 	@test -s build/layout/$*/$*.mag || { echo "magic wrote no $*.mag"; tail -20 build/layout/$*/magic.log; exit 1; }
 	touch $@
 
+# COUNTER FOR D_COSIM
+# vlnggen builds in the current folder and names the library after the first .v file.
+COSIM = build/cosim/counter_cosim.so
+cosim: $(COSIM)
+
+$(COSIM): benches/counter_cosim.v rtl/counter.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(CURDIR)/benches/counter_cosim.v $(CURDIR)/rtl/counter.sv > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@printf '%s\n' in_ctl in_lo in_hi > build/cosim/order.expected
+	@sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' build/cosim/counter_cosim_obj_dir/inputs.h > build/cosim/order.built
+	@cmp -s build/cosim/order.expected build/cosim/order.built \
+	  || { echo "d_cosim input order differs from benches/counter_cosim.v:"; cat build/cosim/order.built; exit 1; }
+	@test -s $@ || { echo "vlnggen wrote no $@"; exit 1; }
+
+# VERILOG-A MODEL
+.PHONY: model model-sweep
+model: build/model/chevco.osdi
+
+build/model/chevco.osdi: model/chevco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Outside CI: the model bench at each corner for its fitted parameters, then the model alone
+# from 1.2 to 2.4 V in 10 mV steps, recorded in runs/model-sweep.
+MODEL_CORNERS = tt slow fast
+model-sweep: netlists layout model venv
+	rm -rf build/model-sweep
+	mkdir -p build/model-sweep
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "== signoff sim model --corner $$corner"; \
+	  signoff sim signoff/chevco.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/chevco.sim.model/spec/model/$$corner/fit.json build/model-sweep/$$corner.json || exit 1; \
+	done
+	python3 -m measure.model sweep build/model-sweep runs/model-sweep $(MODEL_CORNERS:%=build/model-sweep/%.json)
+
 # KIT RULES (LU.b and wide-line spacing) on every drawn GDS, by KLayout's own Python
 PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: kitrules
 kitrules: layout
 	@set -- build/layout/*/*.gds; test -e "$$1" || { echo "kitrules: no drawn GDS in build/layout/*/"; exit 1; }; \
 	  $(PYTHON_EXE) layout/kit_rules.py "$$@"
+
+# COUNTER FLOW from RTL to routed layout, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	python3 flow/run.py
 
 # TUNING LINE at the typical corner
 tune: netlists layout venv
@@ -66,10 +110,10 @@ tune: netlists layout venv
 unit: venv
 	python3 -m pytest -q tests
 
-signoff: netlists layout venv
+signoff: netlists layout cosim model venv
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists layout kitrules unit signoff
+test: netlists layout model kitrules unit signoff
 
 # CROSSINGS
 # Once outside CI: each block's shortest bench at the crossings of process, supply, temperature
@@ -78,6 +122,34 @@ crossings: netlists layout venv
 	-signoff run crossings/crossings.toml --only spec | tee build/crossings.log
 	mkdir -p runs/crossings
 	cp build/signoff/crossings/spec/table.md build/signoff/crossings/spec/values.csv runs/crossings/
+
+# TUNING CURVE
+# Once outside CI: the whole VCO from Vctl = 0 V to VDD at each corner's own supply, with the
+# supply current and the current into VREF at every point.
+curve: netlists layout venv
+	-signoff run records/curve.toml --only spec | tee build/curve.log
+	mkdir -p runs/curve
+	cp build/signoff/curve/spec/table.md build/signoff/curve/spec/values.csv runs/curve/
+	python3 -m measure.points build/signoff/curve/spec/curve > runs/curve/points.csv
+
+# RECORD of the last whole sign-off run, under runs/$(RUN)
+SPEC = build/signoff/chevco/spec
+record: venv
+	@test -n "$(RUN)" || { echo "usage: make record RUN=NAME"; exit 1; }
+	@test -s $(SPEC)/values.csv || { echo "no whole sign-off run of chevco under build/signoff"; exit 1; }
+	mkdir -p runs/$(RUN)
+	cp $(SPEC)/table.md $(SPEC)/values.csv runs/$(RUN)/
+	python3 -m measure.points $(SPEC)/tune > runs/$(RUN)/tune_points.csv
+	python3 -m measure.points --key t $(SPEC)/wake > runs/$(RUN)/wake_points.csv
+	for bench in model cosim logic reset flow; do \
+	  python3 -m measure.points --figures $(SPEC)/$$bench > runs/$(RUN)/$$bench.csv || exit 1; done
+	for cell in mirror delay tcap schmitt; do \
+	  cp build/signoff/$$cell/spec/table.md runs/$(RUN)/$$cell.table.md && \
+	  cp build/signoff/$$cell/spec/values.csv runs/$(RUN)/$$cell.values.csv || exit 1; done
+
+# DATASHEET PLOTS from the recorded runs
+plots: venv
+	python3 doc/plot_datasheet.py
 
 clean:
 	rm -rf build

@@ -208,3 +208,28 @@ LVS (four extra nets).
 Metal2 midpoint tracks, so four units' midpoints were left unconnected.
 
 *Fix.* The tracks' ends follow the top device's length in the script.
+
+Counter that never clocked in d_cosim
+-------------------------------------
+
+The first d_cosim build of the counter took all 34 inputs in one vector. In ngspice the counter
+never left its wait for the ready flag, and a pass-through test showed that bits 32 and 33 of the
+vector (tclk and lclk) read back as copies of bit 31.
+
+*Cause.* The shim that vlnggen compiles with the Verilog sets an input bit with a shift of a plain
+int, so a bit above 31 of one vector lands on a lower bit.
+
+*Fix.* The wrapper takes three input vectors of at most 14 bits (control, LO, HI). The build reads
+the port order back from the generated inputs.h and stops if it differs from the wrapper's.
+
+Tuning-curve sweep lost its loop variable
+-----------------------------------------
+
+The first run of the 0 V to VDD sweep wrote three points and stopped with "no such variable" at
+the first point of the while loop.
+
+*Cause.* A vector made by let belongs to the plot of the last analysis, and the next transient
+starts a new plot that cannot see it.
+
+*Fix.* The loop's vectors are made in the const plot, which every plot can read, and the loop
+switches back to it before each step.

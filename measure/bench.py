@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .counter import counter_result
 from .linear import line_fit
 from .loop import phase_margin
 from .ramp import ramp_loss
@@ -17,6 +18,7 @@ TUNE_CONTROLS = [1.2 + 0.15 * step for step in range(9)]
 PUSH_STEP = 0.1  # V
 SAME_VOLTAGE = 1e-6  # V, for matching file names against options
 STUCK_WINDOW = 1e-6  # s
+FOLD_RESOLUTION = 1e-4  # share of the frequency below which a drop is measurement noise
 
 
 # HELPERS
@@ -143,8 +145,15 @@ def bench_wake(args):
     with about(path):
         vdd = supply(vdd)
         edge = first_edge(time, out, pd, vdd)
-        error, final = settling(time, out, vdd, release_time(time, pd, vdd))
-    return [
+        release = release_time(time, pd, vdd)
+        error, final = settling(time, out, vdd, release)
+        rises = crossings(time, out, vdd / 2, "rising")
+        rises = rises[rises >= release]
+    lines = [
+        f"# t {(begin - release) * MEGA:.4f} us  f {1 / (end - begin) / MEGA:.6g} MHz"
+        for begin, end in zip(rises[:-1], rises[1:])
+    ]
+    return lines + [
         figure("first_edge_us", edge * MEGA),
         figure("settle_error_pct", error),
         figure("f_final_mhz", final / MEGA),
@@ -248,6 +257,52 @@ def bench_ramp(args):
     ]
 
 
+def bench_curve(args):
+    points = sweep(args.dir, "curve")
+    if len(points) < 2:
+        raise MeasureError(f"{args.dir}: {len(points)} curve points, at least two needed")
+
+    lines, frequency = [], []
+    for control, path in points:
+        time, out, vdd, idd, iref = read_transient(path, 4)
+        with about(path):
+            vdd = supply(vdd)
+            result = oscillation(time, out, vdd, periods=3)
+            current = positive(window_mean(time, idd, result.start, result.stop), "mean supply current")
+            sink = window_mean(time, iref, result.start, result.stop)
+        frequency.append(result.frequency / MEGA)
+        lines.append(
+            f"# vctl {control:.3f} V  f {result.frequency / MEGA:.6g} MHz  duty {result.duty_pct:.4g} %"
+            f"  idd {current * MEGA:.5g} uA  vref_sink {sink * MEGA:.5g} uA"
+        )
+
+    # A fold is a drop of frequency from one point to the next. Below Vref every point runs on
+    # I0 alone, and the same frequency measured twice can differ by far less than this.
+    drops = -np.diff(frequency)
+    folds = drops[drops > FOLD_RESOLUTION * np.asarray(frequency[:-1])]
+    return lines + [
+        f"# largest drop between points {float(drops.max()):.3g} MHz",
+        figure("fold_back_mhz", float(folds.max()) if folds.size else 0.0),
+        figure("f_top_mhz", frequency[-1]),
+        figure("vref_sink_top_ua", sink * MEGA),
+    ]
+
+
+def bench_cosim(args):
+    path = args.dir / "cosim.txt"
+    time, out, vdd, window, passed, done, *count_bits = read_transient(path, 19)
+    with about(path):
+        result = counter_result(time, out, supply(vdd), window, passed, done, count_bits)
+    return [
+        figure("count_error", abs(result.count - result.edges)),
+        figure("count", result.count),
+        figure("edges", result.edges),
+        figure("pass", int(result.passed)),
+        figure("window_us", (result.window_stop - result.window_start) * MEGA),
+        figure("done_us", result.done_time * MEGA),
+    ]
+
+
 BENCHES = {
     "osc": bench_osc,
     "tune": bench_tune,
@@ -259,6 +314,8 @@ BENCHES = {
     "push": bench_push,
     "sleep": bench_sleep,
     "ramp": bench_ramp,
+    "cosim": bench_cosim,
+    "curve": bench_curve,
 }
 
 

@@ -1,6 +1,7 @@
 * chevco top: VCO core and the level shifter into the VDDL domain
 
-* The counter is not in this level yet, so LCLK is brought out as a pin.
+* The test counter is a digital block (rtl/counter.sv) beside this level, so LCLK is brought
+* out as a pin. The cosim bench joins the two through d_cosim.
 .subckt chevco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL VSS
 xcore VCTL VREF IBIAS PD OUT VDD VSS vco_core
 xlshift OUT TEST LCLK VDDL VSS lshift

@@ -483,3 +483,29 @@ def test_cli_sleep(tmp_path):
     idd = np.where(time < 4e-6, 1e-6, 50e-9)
     write_wrdata(tmp_path / "sleep.txt", time, idd)
     assert figures(run("sleep", tmp_path)) == {"idd_pd_na": pytest.approx(50, rel=1e-9)}
+
+
+# WHOLE CURVE
+
+def write_curve(directory, frequencies, sink=20e-6, supply_current=100e-6):
+    for control, frequency in frequencies.items():
+        time, (out,) = sample(4.2 / frequency, trapezoid(*square(frequency, 0.5, 4, start=0.1 / frequency)))
+        write_wrdata(directory / f"curve_{control}.txt", time, out, constant(time, VDD),
+                     constant(time, supply_current), constant(time, sink))
+
+
+def test_curve_monotonic(tmp_path):
+    write_curve(tmp_path, {"0.000": 0.4e6, "1.200": 0.4e6, "2.4": 18e6, "3.3": 30e6})
+    values = figures(run("curve", tmp_path))
+    assert values["fold_back_mhz"] == 0
+    assert values["f_top_mhz"] == pytest.approx(30, rel=1e-3)
+    assert values["vref_sink_top_ua"] == pytest.approx(20, rel=1e-6)
+
+
+def test_curve_fold_back(tmp_path):
+    write_curve(tmp_path, {"1.2": 0.4e6, "2.4": 18e6, "3.0": 25e6, "3.3": 22e6})
+    assert figures(run("curve", tmp_path))["fold_back_mhz"] == pytest.approx(3, rel=1e-3)
+
+
+def test_curve_refuses_a_missing_record(tmp_path):
+    assert_fails(run("curve", tmp_path))

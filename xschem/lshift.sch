@@ -4,70 +4,68 @@ K {}
 V {}
 S {}
 E {}
-N 20 190 20 160 {lab=Y}
-N -20 220 -60 220 {lab=IN}
-N 20 250 20 280 {lab=VSS}
-N 20 220 100 220 {lab=VSS}
-N 20 -190 20 -160 {lab=Y}
-N -20 -220 -60 -220 {lab=IN}
-N 20 -250 20 -280 {lab=VDDL}
-N 20 -220 100 -220 {lab=VDDL}
-N 380 190 380 160 {lab=LCLK}
-N 340 220 300 220 {lab=Y}
-N 380 250 380 280 {lab=M}
-N 380 220 460 220 {lab=VSS}
-N 380 410 380 380 {lab=M}
-N 340 440 300 440 {lab=TEST}
-N 380 470 380 500 {lab=VSS}
-N 380 440 460 440 {lab=VSS}
-N 380 -190 380 -160 {lab=LCLK}
-N 340 -220 300 -220 {lab=Y}
-N 380 -250 380 -280 {lab=VDDL}
-N 380 -220 460 -220 {lab=VDDL}
-N 740 -190 740 -160 {lab=LCLK}
-N 700 -220 660 -220 {lab=TEST}
-N 740 -250 740 -280 {lab=VDDL}
-N 740 -220 820 -220 {lab=VDDL}
-T {THICK-OXIDE INVERTER} -80 -330 0 0 0.4 0.4 {}
-T {thick oxide takes the 3.3 V gate swing} -60 295 0 0 0.2 0.2 {}
-T {wide, gate drive is only VDDL} -60 -145 0 0 0.2 0.2 {}
-T {THIN-OXIDE NAND} 280 -330 0 0 0.4 0.4 {}
-T {thin-oxide NAND, lclk high when TEST low} 300 295 0 0 0.2 0.2 {}
-T {NAND, TEST input} 300 515 0 0 0.2 0.2 {}
-T {NAND pull-up, Y input} 300 -145 0 0 0.2 0.2 {}
-T {NAND pull-up, TEST input} 660 -145 0 0 0.2 0.2 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=TEST}
-C {opin.sym} 1080 0 0 0 {name=p3 lab=LCLK}
-C {iopin.sym} -420 -280 0 0 {name=p4 lab=VDDL}
-C {iopin.sym} -420 -250 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=N1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -220 0 0 {name=P1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=N2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 440 0 0 {name=N3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -220 0 0 {name=P2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -220 0 0 {name=P3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 160 0 1 {name=p6 lab=Y}
-C {lab_pin.sym} -60 220 0 0 {name=p7 lab=IN}
-C {lab_pin.sym} 20 280 0 1 {name=p8 lab=VSS}
-C {lab_pin.sym} 100 220 0 1 {name=p9 lab=VSS}
-C {lab_pin.sym} 20 -160 0 1 {name=p10 lab=Y}
-C {lab_pin.sym} -60 -220 0 0 {name=p11 lab=IN}
-C {lab_pin.sym} 20 -280 0 1 {name=p12 lab=VDDL}
-C {lab_pin.sym} 100 -220 0 1 {name=p13 lab=VDDL}
-C {lab_pin.sym} 380 160 0 1 {name=p14 lab=LCLK}
-C {lab_pin.sym} 300 220 0 0 {name=p15 lab=Y}
-C {lab_pin.sym} 380 280 0 1 {name=p16 lab=M}
-C {lab_pin.sym} 460 220 0 1 {name=p17 lab=VSS}
-C {lab_pin.sym} 380 380 0 1 {name=p18 lab=M}
-C {lab_pin.sym} 300 440 0 0 {name=p19 lab=TEST}
-C {lab_pin.sym} 380 500 0 1 {name=p20 lab=VSS}
-C {lab_pin.sym} 460 440 0 1 {name=p21 lab=VSS}
-C {lab_pin.sym} 380 -160 0 1 {name=p22 lab=LCLK}
-C {lab_pin.sym} 300 -220 0 0 {name=p23 lab=Y}
-C {lab_pin.sym} 380 -280 0 1 {name=p24 lab=VDDL}
-C {lab_pin.sym} 460 -220 0 1 {name=p25 lab=VDDL}
-C {lab_pin.sym} 740 -160 0 1 {name=p26 lab=LCLK}
-C {lab_pin.sym} 660 -220 0 0 {name=p27 lab=TEST}
-C {lab_pin.sym} 740 -280 0 1 {name=p28 lab=VDDL}
-C {lab_pin.sym} 820 -220 0 1 {name=p29 lab=VDDL}
+N -240 -280 20 -280 {lab=VDDL}
+N 20 -280 320 -280 {lab=VDDL}
+N 320 -280 860 -280 {lab=VDDL}
+N -240 300 420 300 {lab=VSS}
+N -240 -20 -60 -20 {lab=IN}
+N -60 -120 -60 -20 {lab=IN}
+N -60 -20 -60 60 {lab=IN}
+N -60 -120 -20 -120 {lab=IN}
+N -60 60 -20 60 {lab=IN}
+N 20 -280 20 -150 {lab=VDDL}
+N 20 -90 20 -20 {lab=Y}
+N 20 -20 20 30 {lab=Y}
+N 20 90 20 120 {lab=VSS}
+N 20 -120 100 -120 {lab=VDDL}
+N 20 60 100 60 {lab=VSS}
+N 20 -20 200 -20 {lab=Y}
+N 200 -120 200 -20 {lab=Y}
+N 200 -20 200 60 {lab=Y}
+N 200 -120 280 -120 {lab=Y}
+N 200 60 380 60 {lab=Y}
+N 320 -280 320 -150 {lab=VDDL}
+N 320 -120 400 -120 {lab=VDDL}
+N 320 -90 320 -40 {lab=LCLK}
+N 320 -40 420 -40 {lab=LCLK}
+N 420 -40 860 -40 {lab=LCLK}
+N 860 -40 1060 -40 {lab=LCLK}
+N 420 -40 420 30 {lab=LCLK}
+N 860 -280 860 -150 {lab=VDDL}
+N 860 -90 860 -40 {lab=LCLK}
+N 760 -120 820 -120 {lab=TEST}
+N 860 -120 940 -120 {lab=VDDL}
+N 420 90 420 150 {lab=M}
+N 420 60 500 60 {lab=VSS}
+N 420 180 500 180 {lab=VSS}
+N 420 210 420 300 {lab=VSS}
+N -240 180 380 180 {lab=TEST}
+T {THICK-OXIDE INVERTER} -200 -400 0 0 0.4 0.4 {}
+T {wide, gate drive is only VDDL} -80 -135 0 1 0.2 0.2 {}
+T {thick oxide takes the 3.3 V gate swing} -80 45 0 1 0.2 0.2 {}
+T {THIN-OXIDE NAND} 280 -400 0 0 0.4 0.4 {}
+T {NAND pull-up, Y input} 470 -135 0 0 0.2 0.2 {}
+T {NAND pull-up, TEST input} 880 -215 0 0 0.2 0.2 {}
+T {thin-oxide NAND, LCLK high when TEST low} 570 45 0 0 0.2 0.2 {}
+T {NAND, TEST input} 570 165 0 0 0.2 0.2 {}
+C {ipin.sym} -240 -20 0 0 {name=p1 lab=IN}
+C {ipin.sym} -240 180 0 0 {name=p2 lab=TEST}
+C {opin.sym} 1060 -40 0 0 {name=p3 lab=LCLK}
+C {iopin.sym} -240 -280 0 1 {name=p4 lab=VDDL}
+C {iopin.sym} -240 300 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=N1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -120 0 0 {name=P1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=N2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=N3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=P2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -120 0 0 {name=P3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 120 -20 0 0 {name=p6 lab=Y}
+C {lab_wire.sym} 420 100 3 0 {name=p7 lab=M}
+C {lab_pin.sym} 20 120 0 1 {name=p8 lab=VSS}
+C {lab_pin.sym} 100 -120 0 1 {name=p9 lab=VDDL}
+C {lab_pin.sym} 100 60 0 1 {name=p10 lab=VSS}
+C {lab_pin.sym} 400 -120 0 1 {name=p11 lab=VDDL}
+C {lab_pin.sym} 760 -120 0 0 {name=p12 lab=TEST}
+C {lab_pin.sym} 940 -120 0 1 {name=p13 lab=VDDL}
+C {lab_pin.sym} 500 60 0 1 {name=p14 lab=VSS}
+C {lab_pin.sym} 500 180 0 1 {name=p15 lab=VSS}

@@ -54,13 +54,100 @@ neighbouring line, so this script is the check that catches them.
 
 ![Drawn core: delay, mirror, schmitt, tcap](doc/layout.png)
 
+## Verilog-A model
+
+`model/chevco.va` models the whole macro behind the ports of `chevco`. OpenVAF compiles it into
+`build/model/chevco.osdi` (`make model`), and the `osdi` key of `signoff/chevco.toml` loads it in
+every sign-off run. An instance takes its fitted parameters on its own line:
+
+```
+.model chevco_va chevco
+nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL VSS chevco_va gain=29.3u offset=0.69u ct_dv=0.86p td=3.9n
+```
+
+The model follows the circuit's own equations. The charge current is a straight line in the
+control voltage, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the loop
+adds td to each half period:
+
+```
+Ic = gain (Vctl - Vref) + offset
+T  = 2 ct_dv / Ic + 2 td,   f = 1 / T
+```
+
+An internal node integrates the phase with ddt at 2f, in half periods. It turns at 0 and 1 as Ct
+does at the thresholds, so it stays bounded however long the run, and OUT is high while it
+falls. OUT and LCLK are driven through 1 kOhm with first-order edges of 2 ns (10 to 90 %). LCLK
+follows OUT on VDDL while TEST is high and is held high while TEST is low, as the level shifter's
+NAND does. PD high holds the phase at the start of the first ramp, so OUT is low. After release
+the first ramp takes first_ramp regular ramps, because it starts from tc = 0 and the sources turn
+on with it. VREF takes Iv = (Vctl - Vref) / rvtoi from VDD, and IBIAS loads the reference with
+12.5 uS. The model uses no cross, timer, transition, idtmod or absdelay, because OpenVAF
+compiles them into wrong results. Instead it bounds its time step as the phase nears a turn,
+which keeps the turns within 1e-5 of a half period.
+
+| parameter | unit | meaning | from |
+|---|---|---|---|
+| gain | A/V | Ic per volt of Vctl - Vref | V-to-I step |
+| offset | A | Ic at Vctl = Vref (2 I0 with the 10 uA reference) | V-to-I step |
+| ct_dv | C | Ct times the hysteresis, with the charge lost at each ramp start | delay step |
+| td | s | delay of the switches, Schmitt trigger and chain in each half period | delay step |
+| first_ramp | | first ramp after PD release, in regular ramps | delay step |
+| rvtoi | Ohm | V-to-I resistor, which sets the current that VREF takes | V-to-I step |
+| rout, gbias, tedge, vlogic | | pin drive, IBIAS load, edge time and width of the PD and TEST thresholds | fixed |
+
+### Fitting bench
+
+The `model` bench (`python3 -m measure.model fit`) fits the model at the corner that signoff
+gives it and holds it to the transistors. It simulates the cells that signoff supplies, so the
+drawn ones are extracted, and each step is its own ngspice run:
+
+1. V-to-I step: the control level (bias, vtoi and mirror) into the delay stage with Ct's node
+   held at VDD/2 and FB held low, then high, so ICH and IDIS sit where the switches keep them on
+   a ramp. Vctl runs from 1.2 to 2.4 V in 50 mV steps. Ic is the harmonic mean of the charge and
+   discharge currents, gain and offset are a least-squares line on the relative error, and the
+   current into VREF gives rvtoi.
+2. Delay step: the mirror, delay stage, Ct, Schmitt trigger, chain and level shifter with the
+   core's wire loads, fed by a bench current into the mirror at the Ic of 1.35, 1.8 and 2.4 V.
+   Two more mirrors take the same current with their switches held as in the first step, and
+   give the current that each period is set against. The periods give ct_dv and td from
+   T = 2 ct_dv / I + 2 td, and the first OUT edge after release gives first_ramp.
+3. The model with these parameters at 1.35, 1.8 and 2.4 V, in the whole-VCO fixture.
+4. The whole VCO at the same points, driven as in the tune bench.
+
+It prints error_pct, the largest |f_model - f_transistor| / f_transistor of the three points,
+with the fitted parameters and each point's frequencies. A failed simulation, or a record without
+the edges it needs, fails the bench. It takes about 2 to 2.5 CPU minutes per corner.
+
+The mirror stays in the delay step on purpose. Its outputs swing each time a switch turns, and
+the current on a ramp runs about 7 % below its DC value. A delay stage fed by ideal sources gave
+a model 7.5 % fast at 1.35 V. With the mirror in, and each period set against the DC current of
+the held copies, that effect lands in ct_dv and td.
+
+| corner | gain (uA/V) | offset (uA) | ct_dv (pC) | td (ns) | first_ramp | rvtoi (kOhm) | error at 1.35 / 1.8 / 2.4 V | error_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 29.29 | 0.692 | 0.861 | 3.91 | 2.49 | 34.5 | -0.51 / +0.64 / -0.20 % | 0.64 |
+| slow | 26.84 | 0.682 | 0.889 | 4.66 | 2.53 | 37.6 | -0.58 / +0.90 / -0.39 % | 0.90 |
+| fast | 32.05 | 0.712 | 0.835 | 3.53 | 2.30 | 31.6 | -0.50 / +0.58 / -0.12 % | 0.57 |
+
+These come from the run recorded in `runs/model-sweep`, with mirror, delay, tcap and schmitt
+extracted and the other cells schematic. `make model-sweep` (outside CI) runs the bench at each
+corner and then sweeps the model alone from 1.2 to 2.4 V in 10 mV steps, one ngspice run per
+corner. It records the frequency against Vctl and a table of the model's line there.
+
+The model leaves out these effects:
+- The whole VCO's first edge after release is later than the model's (0.39 against 0.10 us at
+  1.8 V, fast), because the OTA, the bias and the control node wake with it. first_ramp only
+  holds the delay bench's own start.
+- The duty cycle is exactly 50 % and the supply current is not modelled.
+- offset holds for the 10 uA reference, and each corner needs its own fit.
+
 ## Results
 
 All figures below come from the run recorded in `runs/drawn-core`, a whole sign-off run with the
 mirror, delay, tcap and schmitt cells simulated from their extracted netlists and bias, vtoi,
 chain and lshift from their schematics with estimated wire loads. Signoff marks these rows "on the
-schematic" because some blocks are not drawn, so the table says "extracted core". The Verilog-A
-model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives)
+schematic" because some blocks are not drawn, so the table says "extracted core". The model row
+comes from the model bench's own run in `runs/model-sweep`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives)
 and fast (ff, 3.6 V, 105 C, bcs passives). The tuning rows are run at 3.0 and 3.6 V at every
 corner.
 
@@ -82,7 +169,7 @@ corner.
 | V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 71.2 deg | fast | extracted core |
 | supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.1 %/V | tt | extracted core |
 | power-down current at 105 C (stretch) | at most 100 nA | 2.9 nA | fast | extracted core |
-| model against transistors | at most 3 % | not built | | |
+| model against transistors | at most 3 % | 0.90 % | slow | model against extracted core |
 | counter, logic bench, reset test, flow | see the specification | not built | | |
 
 | corner | VDD | K (MHz/V) | margin to the window | f(1.2 V) | f(2.4 V) | linearity |
@@ -105,18 +192,20 @@ in `signoff/pending`, which CI prints. The design failures met so far are noted 
 ## Commands
 
 `make` netlists the schematics, draws the layouts into `build/` and runs the tuning bench at the
-typical corner. `make test` is what CI runs: the netlists, the layouts, the kit-rule script on
-every drawn GDS, the unit tests and `signoff run` on every configuration in `signoff/`.
+typical corner. `make test` is what CI runs: the netlists, the layouts, the Verilog-A model, the
+kit-rule script on every drawn GDS, the unit tests and `signoff run` on every configuration in
+`signoff/`.
 `.ci/run` installs what is missing (make, patch, python3-venv), makes the virtual environment
 under `build/venv` with the packages of `requirements.txt`, calls `make test`, prints
 `signoff/pending` and its own wall time. Every python3 that the Makefile starts, the benches'
 post scripts included, is that environment's. `make crossings` runs the crossing configuration
-in `crossings/` (outside CI) and copies its table into `runs/crossings`. The layout picture is
+in `crossings/` (outside CI) and copies its table into `runs/crossings`, and `make model-sweep`
+(outside CI) records the model's line at each corner in `runs/model-sweep`. The layout picture is
 drawn by `$PYTHON_EXE doc/plot_layout.py build/layout/*/*.gds` and the tuning plot by
 `build/venv/bin/python3 doc/plot_tuning.py` after a sign-off run.
 
-The project needs these tools on the path: ngspice, xschem, magic, netgen, klayout, make, patch,
-python3 and `signoff`, and a Python with KLayout's module in `$PYTHON_EXE` (default
+The project needs these tools on the path: ngspice, openvaf, xschem, magic, netgen, klayout, make,
+patch, python3 and `signoff`, and a Python with KLayout's module in `$PYTHON_EXE` (default
 /opt/eda/bin/python3) for the kit-rule script. `signoff` is the project's sign-off tool. It runs
 the benches at every corner and judges each figure against `signoff/chevco.limits.toml`, a copy
 of the locked limits, and for a drawn block it also runs DRC, LVS and extraction. Only a run
