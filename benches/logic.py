@@ -263,6 +263,23 @@ def judge(case, record):
     return check_measurement(case, record)
 
 
+def edge_number(when):
+    """Tester edge counted from TEST rising (the first edge after it is 1)."""
+    return int(round((when - FIRST_TCLK) / 1e-6)) + 1
+
+
+def timing_note(record):
+    parts = []
+    for name, values in (("window opens", record.window), ("DONE", record.done)):
+        rises = crossings(record.time, values, LOGIC_LEVEL, "rising")
+        if rises.size:
+            parts.append(f"{name} at TCLK edge {edge_number(rises[-1])}")
+    falls = crossings(record.time, record.window, LOGIC_LEVEL, "falling")
+    if falls.size:
+        parts.insert(1, f"window closes at edge {edge_number(falls[-1])}")
+    return ", ".join(parts)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 benches/logic.py RUN_FOLDER", file=sys.stderr)
@@ -283,7 +300,8 @@ def main(argv):
             record = simulate(case, folder / case.name)
             problems = judge(case, record)
             failures += len(problems)
-            for problem in problems or [f"ok, COUNT {record.count}, PASS {int(final(record.passed))}"]:
+            summary = f"ok, COUNT {record.count}, PASS {int(final(record.passed))}, {timing_note(record)}"
+            for problem in problems or [summary]:
                 print(f"# {case.name}: {problem}")
     except MeasureError as error:
         print(f"logic: {error}", file=sys.stderr)

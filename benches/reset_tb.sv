@@ -13,8 +13,8 @@ module reset_tb;
   logic        checking = 1'b0;
   logic [15:0] unknown = '0;
 
-  // The level shifter's NAND inverts the VCO and holds lclk high while TEST is low.
-  wire lclk = (test === 1'b1) ? !vco : 1'b1;
+  // The level shifter's NAND holds lclk high while TEST is low.
+  wire lclk = (test === 1'b1) ? vco : 1'b1;
 
   counter dut (.tclk, .lclk, .test, .win, .lo, .hi, .pass, .done, .count);
 
