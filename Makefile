@@ -22,7 +22,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve record plots clean
+.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve pd-entry record plots clean
 .NOTPARALLEL:
 
 all: netlists tune
@@ -131,6 +131,13 @@ curve: netlists layout venv
 	mkdir -p runs/curve
 	cp build/signoff/curve/spec/table.md build/signoff/curve/spec/values.csv runs/curve/
 	python3 -m measure.points build/signoff/curve/spec/curve > runs/curve/points.csv
+
+# POWER-DOWN ENTRY
+# Once outside CI: OUT when PD rises inside a high pulse, at every corner.
+pd-entry: netlists layout venv
+	-signoff run records/pd_entry.toml --only spec | tee build/pd_entry.log
+	mkdir -p runs/pd-entry
+	cp build/signoff/pd_entry/spec/table.md build/signoff/pd_entry/spec/values.csv runs/pd-entry/
 
 # RECORD of the last whole sign-off run, under runs/$(RUN)
 SPEC = build/signoff/chevco/spec

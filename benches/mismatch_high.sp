@@ -5,9 +5,11 @@
 .param vctl=2.4 trel=0.2u
 .include benches/fixture.sp
 
+* At 2.4 V the VCO runs above 13 MHz, so 1.5 us leaves more than a dozen periods after the
+* first edge, and the duty is taken from the last three.
 .control
 save v(OUT) v(VDD)
-tran 0.2n 3u 0 0.5n
+tran 0.2n 1.5u 0 0.5n
 wrdata mm.txt v(OUT) v(VDD)
 .endc
 .end

@@ -233,3 +233,28 @@ starts a new plot that cannot see it.
 
 *Fix.* The loop's vectors are made in the const plot, which every plot can read, and the loop
 switches back to it before each step.
+
+Model 7.5 % fast at 1.35 V
+--------------------------
+
+The first fit drove the delay stage from bench current sources, and the fitted model ran 7.5 %
+faster than the whole VCO at 1.35 V, against a limit of 3 %.
+
+*Cause.* The mirror's outputs swing each time a switch turns, and on a ramp the current runs
+about 7 % below its DC value. Ideal sources hide that loss.
+
+*Fix.* The delay step of the model bench keeps the mirror, fed by a bench current into SUM, and
+sets each period against the DC current of two more copies held as in the V-to-I step. The
+largest error fell to 0.9 % (slow).
+
+Model ramp turned early
+-----------------------
+
+The first model's phase sometimes turned before it reached its end, and the frequency at a point
+depended on the simulator's step.
+
+*Cause.* An implicit step can land on the far side of the steep turn function before the phase
+reaches it, and the solver accepts the turned branch.
+
+*Fix.* The model bounds its time step as the phase nears the end it is heading for, which keeps
+each turn within 1e-5 of a half period.

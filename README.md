@@ -141,6 +141,31 @@ The model leaves out these effects:
 - The duty cycle is exactly 50 % and the supply current is not modelled.
 - offset holds for the 10 uA reference, and each corner needs its own fit.
 
+## Test counter
+
+`rtl/counter.sv` is the production-test counter on VDDL, in synthesisable SystemVerilog. With
+TEST high it waits for a ready flag from the LCLK domain, opens a window of 16 << WIN tester
+cycles (at most 256), counts LCLK edges into a 14-bit saturating register while the
+synchronized window is high, and raises DONE with PASS = LO <= COUNT <= HI and no overflow. A
+ready or done flag 16 tester cycles late raises DONE with PASS low, so a stopped VCO cannot hang
+the tester. TEST low resets both domains. The datasheet gives its timing.
+
+| bench | what it runs | row |
+|---|---|---|
+| cosim | the whole transistor VCO, the level shifter and the counter in d_cosim (Verilator), a 1 MHz TCLK through 1 kOhm, a 16-cycle window at Vctl = 1.8 V, at every corner | test_count: COUNT against the OUT edges inside the window, at most 1 |
+| logic | the counter in d_cosim beside the Verilog-A model, 16 cases: every window code, limits at and beside the count, 0.3 MHz, an overflowing count, a dead part, a VCO stopped in mid-window, TEST low in mid-window | logic_bench: failures, 0 |
+| reset | Icarus from power-up with TEST driven from X to low, one measurement, then TEST low in mid-window | reset_test: output bits ever unknown after the first reset, 0 |
+| flow | `flow/run.py`: the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) with CORNERS = slow fast, then OpenSTA at each corner alone with a 5 % derate | flow_violations, slack_slow, slack_fast |
+
+`benches/counter_cosim.v` wraps the counter for d_cosim. ngspice's vlnggen shim sets an input bit
+with a shift of a plain int, so a vector wider than 32 bits loses its top bits, and the wrapper
+takes three input vectors of at most 14 bits. `make cosim` builds it and checks the port order
+in the generated inputs.h. The flow extracts its parasitics with the platform's single RC rule
+set, so both corners' slack uses the same wire parasitics. The fitted model's own slope is held
+to the gain window by the project row model_gain, which catches a planted slip in R
+(`tests/faults/short_vtoi_resistor.patch`). `python3 -m measure.count_limits` turns a sign-off
+run's values.csv into LO and HI for a window code and a control voltage.
+
 ## Results
 
 All figures below come from the run recorded in `runs/drawn-core`, a whole sign-off run with the
@@ -193,19 +218,28 @@ in `signoff/pending`, which CI prints. The design failures met so far are noted 
 
 `make` netlists the schematics, draws the layouts into `build/` and runs the tuning bench at the
 typical corner. `make test` is what CI runs: the netlists, the layouts, the Verilog-A model, the
-kit-rule script on every drawn GDS, the unit tests and `signoff run` on every configuration in
-`signoff/`.
-`.ci/run` installs what is missing (make, patch, python3-venv), makes the virtual environment
-under `build/venv` with the packages of `requirements.txt`, calls `make test`, prints
-`signoff/pending` and its own wall time. Every python3 that the Makefile starts, the benches'
-post scripts included, is that environment's. `make crossings` runs the crossing configuration
-in `crossings/` (outside CI) and copies its table into `runs/crossings`, and `make model-sweep`
-(outside CI) records the model's line at each corner in `runs/model-sweep`. The layout picture is
-drawn by `$PYTHON_EXE doc/plot_layout.py build/layout/*/*.gds` and the tuning plot by
-`build/venv/bin/python3 doc/plot_tuning.py` after a sign-off run.
+counter's d_cosim library, the kit-rule script on every drawn GDS, the unit tests and `signoff
+run` on every configuration in `signoff/`. `.ci/run` installs what is missing (make, patch, g++,
+python3-venv), makes the virtual environment under `build/venv` with the packages of
+`requirements.txt`, calls `make test`, prints `signoff/pending` and its own wall time. Every
+python3 that the Makefile starts, the benches' post scripts included, is that environment's.
 
-The project needs these tools on the path: ngspice, openvaf, xschem, magic, netgen, klayout, make,
-patch, python3 and `signoff`, and a Python with KLayout's module in `$PYTHON_EXE` (default
+These targets run outside CI and record their results under `runs/`:
+
+| target | record |
+|---|---|
+| `make crossings` | `runs/crossings`, each block's shortest bench at the crossings of process, supply, temperature and passives |
+| `make curve` | `runs/curve`, the whole VCO from Vctl = 0 V to VDD at each corner's supply (`records/curve.toml`) |
+| `make pd-entry` | `runs/pd-entry`, OUT when PD rises inside a high pulse (`records/pd_entry.toml`) |
+| `make model-sweep` | `runs/model-sweep`, the model's line from 1.2 to 2.4 V in 10 mV steps at each corner |
+| `make record RUN=NAME` | `runs/NAME`, the tables and points of the last whole sign-off run |
+| `make plots` | the datasheet's plots in `doc/`, from `runs/full` and `runs/curve` |
+
+The layout picture is drawn by `$PYTHON_EXE doc/plot_layout.py build/layout/*/*.gds`.
+
+The project needs these tools on the path: ngspice, openvaf, xschem, magic, netgen, klayout,
+verilator, iverilog, yosys, openroad (with ORFS in `$FLOW_HOME`, default /opt/orfs/flow), g++,
+make, patch, python3 and `signoff`, and a Python with KLayout's module in `$PYTHON_EXE` (default
 /opt/eda/bin/python3) for the kit-rule script. `signoff` is the project's sign-off tool. It runs
 the benches at every corner and judges each figure against `signoff/chevco.limits.toml`, a copy
 of the locked limits, and for a drawn block it also runs DRC, LVS and extraction. Only a run
