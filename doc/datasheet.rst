@@ -1,0 +1,310 @@
+chevco datasheet
+================
+
+chevco is a current-starved ring VCO hard macro in IHP SG13G2, built on sg13_hv devices for a
+3.0 to 3.6 V supply and -40 to 105 C. It clocks the pulse-frequency-modulation loop of an
+on-die switched-capacitor converter from below 0.8 MHz at Vctl = 1.2 V to above 12 MHz at
+2.4 V along a straight line. An OTA forces Vctl - Vref across a 35 kOhm rppd resistor, and the
+current that results, added to a small base current, ramps a 0.44 pF cap_cmim between the
+thresholds of a six-transistor Schmitt trigger. A frequency counter on the 1.2 V core supply
+lets a production tester check the part in a few hundred microseconds, and a Verilog-A model
+fitted at each corner serves system simulation.
+
+Every figure below names the run that made it and its source. "Extracted core" means that the
+mirror, the delay stage, Ct and the Schmitt trigger were simulated from their extracted layout
+(Magic, capacitance only) and the bias, V-to-I, chain and level shifter from their schematics
+with estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
+passives) and fast (ff, 3.6 V, 105 C, bcs passives), and the tuning rows are also run at 3.0
+and 3.6 V at every corner.
+
+Pins
+----
+
+=====================  =========  ==============  ===================================================
+pin                    direction  domain          function
+=====================  =========  ==============  ===================================================
+VDD, VSS               supply     3.0 to 3.6 V    analog supply and ground
+VDDL                   supply     1.08 to 1.32 V  level shifter output stage and counter
+VCTL                   input      0 V to VDD      control voltage, tuning line from 1.2 to 2.4 V
+VREF                   input      1.2 V           reference, sinks Iv = (Vctl - Vref) / R
+IBIAS                  input      10 uA           bias reference current into the pin
+PD                     input      VDD logic       power-down, active high
+OUT                    output     VDD logic       clock, drives 100 fF
+TEST                   input      VDDL logic      enables the counter, low resets it
+TCLK                   input      VDDL logic      tester clock, 1 MHz
+WIN[2:0]               input      VDDL logic      window code
+LO[13:0], HI[13:0]     input      VDDL logic      count limits
+PASS, DONE, COUNT      output     VDDL logic      result, COUNT is 14 bits
+=====================  =========  ==============  ===================================================
+
+OUT reaches the counter through a level shifter, an sg13_hv inverter on VDDL followed by a
+thin-oxide NAND gated by TEST. The counter's clock (LCLK) follows OUT while TEST is high and is
+held high while TEST is low.
+
+Operating conditions
+--------------------
+
+- VDD 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, junction temperature -40 to 105 C.
+- VREF at 1.2 V from a source that can sink the V-to-I current. It is 32 to 38 uA at
+  Vctl = 2.4 V and at most 64.8 uA at Vctl = VDD (fast corner, run ``runs/curve``).
+- IBIAS 10 uA into the pin. The benches feed it from a current source with 10 MOhm in parallel.
+- VCTL is characterised driven through 1 kOhm with 20 pF on the node, the benches' stand-in for
+  a loop-filter output.
+- OUT loaded with 100 fF. Logic pins are driven with edges of 1 ns or more.
+
+Electrical characteristics
+--------------------------
+
+All figures in this table come from ``runs/full``, the whole sign-off run that CI made of the
+project as it stands (SIGNOFF PASS, every row met), on the extracted core unless the source says
+otherwise. Signoff writes "schematic" in its netlist column because four blocks are not drawn.
+"Worst" is the figure nearest its limit over every corner, supply end and seed.
+
+==========================================  ====================  ===================  ===========================  ==========================
+figure                                      limit                 worst                where                        source
+==========================================  ====================  ===================  ===========================  ==========================
+OUT swing at Vctl = 1.8 V                   at least 90 % of VDD  101.7 %              fast                         extracted core
+frequency at Vctl = 1.2 V                   at most 0.8 MHz       0.520 MHz            fast, 3.0 V                  extracted core
+frequency at Vctl = 2.4 V                   at least 12 MHz       13.71 MHz            slow, 3.6 V                  extracted core
+gain (least-squares slope)                  10 to 20 MHz/V        11.12 to 18.82       slow 3.6 V, fast 3.0 V       extracted core
+linearity, share of the span                at most 4 %           2.75 %               fast, 3.0 V                  extracted core
+duty at 1.2 V                               40 to 60 %            51.2 to 51.8 %       slow 3.0 V, fast 3.6 V       extracted core
+duty at 2.4 V                               40 to 60 %            50.6 to 50.8 %       slow 3.0 V, fast 3.6 V       extracted core
+f at 1.2 V, 30 seeds a corner               at most 0.8 MHz       0.520 MHz            fast, seed 25                extracted core
+f at 1.2 V, 30 seeds, fast at 3.0 V         at most 0.8 MHz       0.625 MHz            fast 3.0 V, seed 25          extracted core
+duty at 1.2 V, 30 seeds a corner            40 to 60 %            46.4 to 53.8 %       slow seed 1, fast seed 24    extracted core
+duty at 1.2 V, 30 seeds, fast at 3.0 V      40 to 60 %            47.9 to 53.5 %       fast 3.0 V                   extracted core
+duty at 2.4 V, 30 seeds a corner            40 to 60 %            49.5 to 51.3 %       slow seed 1, fast seed 24    extracted core
+first edge after PD release, 1.8 V          at most 1 us          0.570 us             slow                         extracted core
+frequency error 5 us after release          at most 2 %           0.014 %              slow                         extracted core
+supply current at 10 MHz, 3.3 V, 27 C       at most 140 uA        116.2 uA             tt                           extracted core
+V-to-I loop phase margin                    at least 55 deg       71.2 deg             fast                         extracted core
+model against transistors                   at most 3 %           0.90 %               slow                         model against extracted core
+model gain, 1.35 to 2.4 V                   10 to 20 MHz/V        12.54 to 16.05       slow, fast                   model
+counter against OUT edges, 16 cycles        at most 1 count       0 counts             every corner                 extracted core and RTL
+logic bench failures                        0                     0                                                 model and RTL
+outputs unknown after reset                 0                     0                                                 RTL (Icarus)
+counter routing and DRC violations          0                     0                                                 routed counter
+counter slack, slow library                 at least 0 ns         0.373 ns (hold)      1.08 V, 125 C                routed counter
+counter slack, fast library                 at least 0 ns         0.129 ns (hold)      1.32 V, -40 C                routed counter
+supply pushing at 5 MHz (stretch)           at most 30 %/V        28.1 %/V             tt                           extracted core
+power-down current at 105 C (stretch)       at most 100 nA        2.9 nA               fast                         extracted core
+==========================================  ====================  ===================  ===========================  ==========================
+
+The gain at each corner and supply end, from the same run:
+
+======  ======  ============  ==============  ==============  ==========
+corner  VDD     K (MHz/V)     f(1.2 V) (MHz)  f(2.4 V) (MHz)  linearity
+======  ======  ============  ==============  ==============  ==========
+tt      3.0 V   15.59         0.449           19.25           2.41 %
+tt      3.6 V   13.51         0.369           16.64           1.87 %
+slow    3.0 V   12.79         0.384           15.81           2.13 %
+slow    3.6 V   11.12         0.316           13.71           1.72 %
+fast    3.0 V   18.82         0.520           23.24           2.75 %
+fast    3.6 V   16.33         0.433           20.11           2.17 %
+======  ======  ============  ==============  ==============  ==========
+
+Tuning
+------
+
+The tuning lines are straight from 1.2 to 2.4 V at every corner and supply end (largest
+deviation from the least-squares line at most 2.75 % of the span). The gain is lowest at slow
+with 3.6 V and highest at fast with 3.0 V, because the Schmitt hysteresis follows VDD.
+
+.. image:: tuning.png
+
+.. image:: duty.png
+
+Below Vref the V-to-I stage carries no current and the VCO runs on the base current alone, near
+0.4 MHz, so the curve is flat from 0 V to 1.2 V and never stops. Above the judged line it rises
+until the V-to-I stage runs out of headroom. At the top of the curve the slope first steps up
+to about twice its value for one 0.15 V step (near 2.9 V at tt, 2.7 V at slow and 3.2 V at
+fast), and then the curve flattens, at 30.9 MHz at tt, 24.4 MHz at slow and 37.4 MHz at fast
+(run ``runs/curve``, extracted core). We have not traced the cause of that step, which lies
+outside the judged line. The curve never folds back: no point of the 0 V to VDD sweep lies
+below the one before it. The current into VREF follows Iv and levels off with the
+frequency.
+
+.. image:: curve.png
+
+Supply current rises with frequency at about 7.5 uA per MHz at tt, from 46 uA on the base
+current alone (run ``runs/curve``, extracted core).
+
+.. image:: supply_current.png
+
+Power-down
+----------
+
+PD high turns the bias and the sources off, pulls tc to VSS and holds OUT low through the gated
+chain inverter. A high pulse of OUT in progress when PD rises is cut short: raised 15 ns into a
+high pulse at Vctl = 1.8 V, PD brought OUT low within 3.3 ns at every corner, so the last pulse
+lasted about 18 ns against 45 to 59 ns for a whole one, and OUT stayed low (run
+``runs/pd-entry``, extracted core). After release OUT stays low until the first ramp reaches the
+upper threshold, so its first rising edge marks a real oscillation. The first full-swing edge comes within
+0.570 us (slow) of release, and 5 us after release the frequency is within 0.014 % of its final
+value. The current in power-down is at most 2.9 nA at 105 C (fast). These figures are from
+``runs/full``, extracted core.
+
+.. image:: startup.png
+
+Verilog-A model
+---------------
+
+``model/chevco.va`` models the macro behind the same pins. The charge current is a straight
+line in Vctl, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the loop adds
+td to each half period::
+
+    Ic = gain (Vctl - Vref) + offset
+    T  = 2 ct_dv / Ic + 2 td,   f = 1 / T
+
+The phase is integrated with ddt on an internal node and turns at the thresholds, so it stays
+bounded in long runs. OUT and LCLK are made from it with smooth functions, PD holds the phase at
+the start of the first ramp, and the first ramp after release takes first_ramp regular ramps.
+The model bench fits the parameters at each corner from the V-to-I stage and the delay stage
+with Ct, the Schmitt trigger and the chain, then compares the model with the whole transistor
+VCO at 1.35, 1.8 and 2.4 V.
+
+The fitted parameters and the agreement at each corner, from the model bench of ``runs/full``
+(``model.csv``), fitted on the extracted core:
+
+======  ==========  ===========  ============  =======  ==========  ============  ===========================  ==========
+corner  gain        offset       ct_dv         td       first_ramp  rvtoi         error at 1.35 / 1.8 / 2.4 V  error_pct
+======  ==========  ===========  ============  =======  ==========  ============  ===========================  ==========
+tt      29.29 uA/V  0.692 uA     0.861 pC      3.91 ns  2.49        34.5 kOhm     -0.51 / +0.64 / -0.19 %      0.64 %
+slow    26.84 uA/V  0.682 uA     0.889 pC      4.66 ns  2.53        37.6 kOhm     -0.58 / +0.90 / -0.39 %      0.90 %
+fast    32.05 uA/V  0.712 uA     0.835 pC      3.53 ns  2.30        31.6 kOhm     -0.50 / +0.57 / -0.12 %      0.57 %
+======  ==========  ===========  ============  =======  ==========  ============  ===========================  ==========
+
+The model leaves out these effects:
+
+- The whole VCO's first edge after release comes later than the model's, because the OTA and the
+  bias wake with it. The model's start-up is not held to the transistors.
+- The duty cycle is exactly 50 % and the supply current is not modelled.
+- The offset holds for the 10 uA reference, and each corner takes its own parameters.
+
+The model's line from 1.2 to 2.4 V in 10 mV steps at each corner is recorded in
+``runs/model-sweep``.
+
+Test counter
+------------
+
+The counter (``rtl/counter.sv``) counts rising edges of LCLK over a window of tester cycles and
+compares the count with two limits. Its sequence is owned by the TCLK domain:
+
+#. TEST low resets both domains at once. When TEST rises, the TCLK domain leaves reset on the
+   second TCLK edge, and the VCO domain on the second LCLK edge, after which it raises a ready
+   flag.
+#. The ready flag crosses into the TCLK domain through two flip-flops. The window then opens for
+   16 << WIN tester cycles (codes 5 to 7 read as 256) and crosses into the VCO domain through
+   two flip-flops.
+#. A 14-bit count of LCLK edges runs while the synchronized window is high. It stops at 16383,
+   and a further edge sets an overflow flag.
+#. When the synchronized window falls, a done flag crosses back. The TCLK domain then takes the
+   count, which has been static for two tester cycles, and raises DONE with PASS.
+
+PASS is high only when DONE is high, LO <= COUNT <= HI and the count did not overflow. If the
+ready flag has not returned 16 tester cycles after the TCLK domain leaves reset, or the done
+flag 16 cycles after the window closes, DONE rises with PASS low and COUNT at zero, so a part
+whose VCO is stopped or absent fails instead of hanging the tester.
+
+===============  =====================================================================
+output           meaning
+===============  =====================================================================
+DONE             the measurement is over, held until TEST falls
+PASS             LO <= COUNT <= HI and no overflow, valid with DONE
+COUNT[13:0]      LCLK edges counted in the window, valid with DONE, zero after a time-out
+===============  =====================================================================
+
+======================================  ===========================================================
+timing, in TCLK cycles                   value
+======================================  ===========================================================
+window opens                             3 to 4 after TEST rises, with LCLK above about 2 MHz
+window length                            16 << WIN, at most 256
+DONE, PASS and COUNT                     3 after the window closes, with LCLK above about 2 MHz
+DONE after a missing ready flag          18 after TEST rises
+DONE after a missing done flag           16 after the window closes
+======================================  ===========================================================
+
+These are the edges that the logic bench of ``runs/full`` printed (``logic.log``), with TEST
+rising 0.2 us before a TCLK edge and the model VCO near 9.8 MHz, stopped from the start or in
+mid-window for the time-outs.
+
+With LCLK near 0.3 MHz the window opens later, after the VCO domain has left reset, so no edge
+is lost at the low end of the range. The counter closes timing at 50 MHz on LCLK.
+
+Count limits
+~~~~~~~~~~~~
+
+``python3 -m measure.count_limits VALUES --vctl V --win CODE`` turns the corner results of a
+whole sign-off run (signoff's ``values.csv``) into LO and HI for a window code and a control
+voltage from 1.2 to 2.4 V. Each corner and supply end gives a line through its frequencies at
+1.2 and 2.4 V. Between the ends the line is widened by twice that run's linearity figure,
+because the curve's distance from its chord is at most twice its distance from the best line.
+The largest distance of the 1.2 V mismatch seeds from their corner's median is added at every
+Vctl. The count then takes one edge either way for the window's synchronizer, and
+``--guard-pct`` adds a further margin. From ``runs/full``:
+
+=========  ===============  ================  ======================
+Vctl       WIN = 0 (16 us)  WIN = 4 (256 us)  good part (MHz)
+=========  ===============  ================  ======================
+1.2 V      2 to 11          55 to 159         0.221 to 0.616
+1.35 V     21 to 77         365 to 1206       1.43 to 4.71
+1.8 V      102 to 213       1651 to 3388      6.46 to 13.23
+2.4 V      216 to 375       3483 to 5976      13.61 to 23.34
+=========  ===============  ================  ======================
+
+A tester sets VCTL and WIN, drives LO and HI with the tool's figures, raises TEST with TCLK
+running and reads PASS once DONE is high. The 16-cycle window is the shortest test. The longer
+windows resolve the low end better, where a 16-cycle window holds only 3 to 10 edges.
+
+Counter results
+~~~~~~~~~~~~~~~
+
+The cosim bench of ``runs/full`` (``cosim.csv``) ran the whole transistor VCO, the level
+shifter and the counter in d_cosim at each corner, with a 1 MHz TCLK through 1 kOhm and the
+16-cycle window at Vctl = 1.8 V:
+
+======  =====  ============================  ===========  ==============
+corner  COUNT  OUT edges inside the window   count_error  DONE after 0 s
+======  =====  ============================  ===========  ==============
+tt      155    155                           0            22.70 us
+slow    137    137                           0            22.70 us
+fast    175    175                           0            22.70 us
+======  =====  ============================  ===========  ==============
+
+PASS was high at every corner with LO = 0 and HI = 16383. The logic bench ran 16 cases around
+the Verilog-A model with no failure (``logic.log``), and the Icarus reset test found no output
+bit unknown after the first reset. The stock OpenROAD flow (ORFS, ihp-sg13g2) placed and routed
+the counter in 458 cells (6595 um2 of cells) on a 133.9 x 133.9 um die with no routing, DRC,
+antenna, slew, capacitance or fanout violation. Timed one library at a time with a 5 % derate,
+the worst setup slack was 17.29 ns at slow and 18.84 ns at fast on the 20 ns LCLK period, and
+the worst hold slack 0.373 ns at slow and 0.129 ns at fast (``flow.csv``).
+
+Area
+----
+
+The drawn cells, from their own sign-off runs in ``runs/full`` (Magic layout):
+
+===========  ==============  ===========
+cell         size (um)       area (um2)
+===========  ==============  ===========
+mirror       35.0 x 45.7     1599.5
+delay        21.1 x 11.3     238.3
+tcap         18.2 x 18.2     331.2
+schmitt      5.6 x 7.4       41.5
+counter      133.9 x 133.9   17932 (die of the routed block)
+===========  ==============  ===========
+
+The bias, V-to-I, chain and level shifter are not drawn yet, so the macro's own outline is not
+given.
+
+.. image:: layout.png
+
+Known limits of the data
+------------------------
+
+- The bias, V-to-I, chain and level shifter are not drawn, and they carry estimated wire loads.
+- The counter's slack was computed with the flow's single RC extraction at both corners, because
+  the platform has one extraction rule set.
+- The frequency spread from mismatch is measured at 1.2 V only, so the count-limit tool applies
+  the low end's offset spread at every Vctl and holds no gain mismatch.

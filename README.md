@@ -168,51 +168,36 @@ run's values.csv into LO and HI for a window code and a control voltage.
 
 ## Results
 
-All figures below come from the run recorded in `runs/drawn-core`, a whole sign-off run with the
-mirror, delay, tcap and schmitt cells simulated from their extracted netlists and bias, vtoi,
-chain and lshift from their schematics with estimated wire loads. Signoff marks these rows "on the
-schematic" because some blocks are not drawn, so the table says "extracted core". The model row
-comes from the model bench's own run in `runs/model-sweep`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives)
-and fast (ff, 3.6 V, 105 C, bcs passives). The tuning rows are run at 3.0 and 3.6 V at every
-corner.
+The datasheet, `doc/datasheet.rst`, gives every figure with its limit, corner, source and run.
+Its electrical table comes from `runs/full`, a whole sign-off run made by CI on a clean clone
+(`make record RUN=full` copied its tables, points and printed figures). That run ended SIGNOFF
+PASS for chevco and for each drawn cell's own configuration, with every row met and every planted
+fault caught. The rows run on the extracted core: mirror, delay, tcap and schmitt from their
+extracted netlists, and bias, vtoi, chain and lshift from their schematics with estimated wire
+loads. Signoff writes "schematic" in its netlist column because four blocks are not drawn.
 
-| figure | limit | worst | where | source |
-|---|---|---|---|---|
-| OUT swing at 1.8 V | at least 90 % | 101.7 % | fast | extracted core |
-| f at 1.2 V | at most 0.8 MHz | 0.520 MHz | fast, 3.0 V | extracted core |
-| f at 2.4 V | at least 12 MHz | 13.71 MHz | slow, 3.6 V | extracted core |
-| gain | 10 to 20 MHz/V | 11.12 to 18.82 MHz/V | slow 3.6 V, fast 3.0 V | extracted core |
-| linearity | at most 4 % of span | 2.75 % | fast, 3.0 V | extracted core |
-| duty at 1.2 V and 2.4 V | 40 to 60 % | 50.6 to 51.8 % | every corner | extracted core |
-| f at 1.2 V, 30 seeds a corner | at most 0.8 MHz | 0.520 MHz | fast | extracted core |
-| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.626 MHz | fast, 3.0 V | extracted core |
-| duty at 1.2 V, 30 seeds a corner | 40 to 60 % | 46.3 to 53.9 % | slow | extracted core |
-| duty at 2.4 V, 30 seeds a corner | 40 to 60 % | 49.5 to 51.3 % | fast | extracted core |
-| first edge after PD release | at most 1 us | 0.570 us | slow | extracted core |
-| frequency error 5 us after release | at most 2 % | 0.012 % | slow | extracted core |
-| supply current at 10 MHz, 3.3 V, 27 C | at most 140 uA | 116.2 uA | tt | extracted core |
-| V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 71.2 deg | fast | extracted core |
-| supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.1 %/V | tt | extracted core |
-| power-down current at 105 C (stretch) | at most 100 nA | 2.9 nA | fast | extracted core |
-| model against transistors | at most 3 % | 0.90 % | slow | model against extracted core |
-| counter, logic bench, reset test, flow | see the specification | not built | | |
-
-| corner | VDD | K (MHz/V) | margin to the window | f(1.2 V) | f(2.4 V) | linearity |
-|---|---|---|---|---|---|---|
-| tt | 3.0 | 15.59 | 22 % below 20 | 0.449 | 19.25 | 2.41 % |
-| tt | 3.6 | 13.51 | 35 % above 10 | 0.369 | 16.64 | 1.87 % |
-| slow | 3.0 | 12.79 | 28 % above 10 | 0.384 | 15.81 | 2.13 % |
-| slow | 3.6 | 11.12 | 11 % above 10 | 0.316 | 13.71 | 1.72 % |
-| fast | 3.0 | 18.82 | 6 % below 20 | 0.520 | 23.24 | 2.75 % |
-| fast | 3.6 | 16.33 | 18 % below 20 | 0.433 | 20.11 | 2.17 % |
+| figure | limit | worst, extracted core (`runs/full`) |
+|---|---|---|
+| f at 1.2 V, every corner and supply end | at most 0.8 MHz | 0.520 MHz (fast, 3.0 V) |
+| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.625 MHz |
+| f at 2.4 V | at least 12 MHz | 13.71 MHz (slow, 3.6 V) |
+| gain | 10 to 20 MHz/V | 11.12 (slow, 3.6 V) to 18.82 (fast, 3.0 V) |
+| linearity | at most 4 % of span | 2.75 % (fast, 3.0 V) |
+| duty, with 30 seeds a corner | 40 to 60 % | 46.4 to 53.8 % |
+| first edge after PD release | at most 1 us | 0.570 us (slow) |
+| supply current at 10 MHz, tt | at most 140 uA | 116.2 uA |
+| V-to-I phase margin | at least 55 deg | 71.2 deg (fast) |
+| model against transistors | at most 3 % | 0.90 % (slow) |
+| counter against OUT edges, cosim | at most 1 count | 0 at every corner |
+| counter slack, slow and fast | at least 0 ns | 0.373 and 0.129 ns (hold) |
 
 ![Tuning lines](doc/tuning.png)
 
-The crossings of process, supply, temperature and passives are recorded in `runs/crossings`.
-Every row that is not met, and every part of the specification that is not built yet, is listed
-in `signoff/pending`, which CI prints. The design failures met so far are noted in
-`doc/failures.rst`, and the reviews of the plan and of the first circuit in
-`doc/design_review.rst`.
+The crossings of process, supply, temperature and passives are recorded in `runs/crossings`, and
+the earlier run with the drawn core alone in `runs/drawn-core`. Every row that is not met, and
+every part of the specification that is not built, would be listed in `signoff/pending`, which CI
+prints, and the list is empty. The design failures met so far are noted in `doc/failures.rst`,
+and the reviews of the plan and of the first circuit in `doc/design_review.rst`.
 
 ## Commands
 
