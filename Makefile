@@ -150,7 +150,7 @@ record: venv
 	python3 -m measure.points --key t $(SPEC)/wake > runs/$(RUN)/wake_points.csv
 	for bench in model cosim logic reset flow; do \
 	  python3 -m measure.points --figures $(SPEC)/$$bench > runs/$(RUN)/$$bench.csv || exit 1; done
-	cp $(SPEC)/logic/tt/command.log runs/$(RUN)/logic.log
+	cp $(SPEC)/logic/tt/command.log runs/$(RUN)/logic_cases.txt
 	for cell in mirror delay tcap schmitt; do \
 	  cp build/signoff/$$cell/spec/table.md runs/$(RUN)/$$cell.table.md && \
 	  cp build/signoff/$$cell/spec/values.csv runs/$(RUN)/$$cell.values.csv || exit 1; done

@@ -225,7 +225,7 @@ DONE after a missing ready flag          18 after TEST rises
 DONE after a missing done flag           16 after the window closes
 ======================================  ===========================================================
 
-These are the edges that the logic bench of ``runs/full`` printed (``logic.log``), with TEST
+These are the edges that the logic bench of ``runs/full`` printed (``logic_cases.txt``), with TEST
 rising 0.2 us before a TCLK edge and the model VCO near 9.8 MHz, stopped from the start or in
 mid-window for the time-outs.
 
@@ -273,7 +273,7 @@ fast    175    175                           0            22.70 us
 ======  =====  ============================  ===========  ==============
 
 PASS was high at every corner with LO = 0 and HI = 16383. The logic bench ran 16 cases around
-the Verilog-A model with no failure (``logic.log``), and the Icarus reset test found no output
+the Verilog-A model with no failure (``logic_cases.txt``), and the Icarus reset test found no output
 bit unknown after the first reset. The stock OpenROAD flow (ORFS, ihp-sg13g2) placed and routed
 the counter in 458 cells (6595 um2 of cells) on a 133.9 x 133.9 um die with no routing, DRC,
 antenna, slew, capacitance or fanout violation. Timed one library at a time with a 5 % derate,

@@ -45,9 +45,12 @@ Review of the plan
    * - 4
      - serious
      - The counter hangs on a dead part, and at 0.3 MHz it can lose an edge.
-     - Not built yet. The counter is on the pending list with the rule that the TCLK domain owns
-       DONE and gives up 16 cycles after a missing ready or done flag.
-     - logic and reset rows (pending)
+     - The TCLK domain owns DONE. The window opens only after the ready flag returns, and DONE
+       rises with PASS low 16 cycles after a missing ready or done flag. In the logic bench a
+       dead part gave DONE at the 18th TCLK edge, a VCO stopped in mid-window 16 edges after
+       the window closed, and a 0.3 MHz part counted 5 edges with its window opened at the
+       13th edge, after the VCO domain had left reset (run full).
+     - logic_bench (cases dead_part, stopped_mid_window, slow_part_0p3_mhz), reset_test
    * - 5
      - minor
      - Mismatch run at the typical corner only.
@@ -56,8 +59,9 @@ Review of the plan
    * - 6
      - minor
      - A model with gain and offset alone overshoots the transistors at 2.4 V.
-     - Not built yet. The model must carry td from the delay-stage bench.
-     - model_agreement (pending)
+     - The model carries td, fitted from the delay step of the model bench. The largest error
+       against the transistors is 0.90 % at slow (run full).
+     - model_agreement
    * - 7
      - minor
      - Sizing cases named wrongly. The largest Ic is at ss, -40 C, 3.0 V with bcs passives and

@@ -18,8 +18,11 @@ not drawn.
 | `wake_points.csv` | the frequency of each OUT period after PD release at Vctl = 1.8 V |
 | `model.csv` | the model bench's fitted parameters and frequencies at each corner |
 | `cosim.csv` | COUNT, the OUT edges in the window and count_error at each corner |
-| `logic.csv`, `logic.log` | the logic bench's failures and its printed cases |
+| `logic.csv`, `logic_cases.txt` | the logic bench's failures and the cases it printed |
 | `reset.csv`, `flow.csv` | the reset test and the counter flow's figures |
 
 The CSV files of points and figures were collected from the runs' logs by
 `python3 -m measure.points`.
+
+The record target of that commit wrote `logic_cases.txt` as `logic.log`, and it was renamed here
+unchanged.
