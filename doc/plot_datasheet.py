@@ -44,26 +44,27 @@ def save(figure, axes, name, title):
 
 # TUNING LINES AND DUTY
 
+def against_control(points, column, axes):
+    for run, rows in sorted(points.items()):
+        axes.plot([row["vctl"] for row in rows], [row[column] for row in rows], marker="o", markersize=3,
+                  label=label(run))
+    axes.set_xlabel("Vctl (V)")
+
+
 def tuning(points):
     figure, axes = plt.subplots(figsize=(6, 4))
-    for run, rows in sorted(points.items()):
-        axes.plot([row["vctl"] for row in rows], [row["f_mhz"] for row in rows], marker="o", markersize=3,
-                  label=label(run))
+    against_control(points, "f_mhz", axes)
     axes.axhline(0.8, color="grey", linestyle=":")
     axes.axhline(12, color="grey", linestyle=":")
-    axes.set_xlabel("Vctl (V)")
     axes.set_ylabel("f (MHz)")
     save(figure, axes, "tuning.png", f"Tuning lines at each corner and supply end, {SOURCE}, runs/full")
 
 
 def duty(points):
     figure, axes = plt.subplots(figsize=(6, 3))
-    for run, rows in sorted(points.items()):
-        axes.plot([row["vctl"] for row in rows], [row["duty_pct"] for row in rows], marker="o", markersize=3,
-                  label=label(run))
+    against_control(points, "duty_pct", axes)
     axes.axhspan(40, 60, color="green", alpha=0.05)
     axes.set_ylim(35, 65)
-    axes.set_xlabel("Vctl (V)")
     axes.set_ylabel("OUT duty (%)")
     save(figure, axes, "duty.png", f"OUT duty cycle, {SOURCE}, runs/full")
 
