@@ -21,13 +21,21 @@ The gain is K = 1/(2 R Ct dV), where dV is the Schmitt hysteresis.
  VREF <---'                                                                           ^   |                          |
                                                                         [tcap] Ct ----+   +--------- fb <------------+
  PD ---> every block (sources off, tc to VSS, OUT low)                                                       OUT -> [lshift] -> LCLK (VDDL)
+                                                                                                                                 |
+                                                                 TEST, TCLK, WIN, LO, HI -> [counter, VDDL] <--------------------+
+                                                                                                  -> PASS, DONE, COUNT
 ```
+
+A frequency counter on VDDL (`rtl/counter.sv`) lets a production tester check the part, and a
+Verilog-A model (`model/chevco.va`) fitted at each corner serves system designers. The datasheet
+is `doc/datasheet.rst`.
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device.
 The levels above them (`spice/control.spice` for bias, vtoi and mirror, `spice/vco_core.spice`,
 `spice/chevco.spice`) are hand-written SPICE and carry estimated loads for the wires between
-blocks. The testbenches in `benches/` are plain ngspice decks, and `measure/` is the Python that
-turns their waveforms into figures.
+blocks. The testbenches in `benches/` are plain ngspice decks (the counter's are a Verilator
+wrapper, a Python bench and an Icarus testbench), and `measure/` is the Python that turns their
+waveforms into figures and fits the model.
 
 ## Drawn core
 
