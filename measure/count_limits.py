@@ -6,7 +6,7 @@ from collections import defaultdict
 from pathlib import Path
 from typing import NamedTuple
 
-from .wrdata import MeasureError
+from .wrdata import MeasureError, read_text
 
 LOW_CONTROL = 1.2  # V, where f_low is judged
 HIGH_CONTROL = 2.4  # V, where f_high is judged
@@ -33,13 +33,7 @@ def window_cycles(code):
 def read_values(path):
     """Rows of signoff's values.csv as {row: {where: value}}."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-
+    text = read_text(path)
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise MeasureError(f"{path}: no row, where and value columns")

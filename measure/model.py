@@ -270,7 +270,8 @@ def instance(parameters):
     return " ".join(f"{name}={number(value)}" for name, value in parameters.items())
 
 
-def model_deck(title, preamble, parameters, controls, runs, prefix):
+def point_runs(controls, runs, prefix):
+    """Control lines that run each point and write its OUT, VDD and PD."""
     lines = []
     for control, run in zip(controls, runs):
         lines += [
@@ -278,7 +279,11 @@ def model_deck(title, preamble, parameters, controls, runs, prefix):
             f"tran 0.2n {number(run)} 0 1n",
             f"wrdata {prefix}_{control:.3f}.txt v(OUT) v(VDD) v(PD)",
         ]
-    runs_text = "\n".join(lines)
+    return "\n".join(lines)
+
+
+def model_deck(title, preamble, parameters, controls, runs, prefix):
+    runs_text = point_runs(controls, runs, prefix)
     return f"""* chevco {title}
 {preamble}
 .model chevco_va chevco
@@ -320,14 +325,7 @@ def model_step(directory, place, parameters):
 # STEP 4: THE TRANSISTORS
 
 def vco_deck(place):
-    lines = []
-    for control, run in zip(POINTS, RUNS):
-        lines += [
-            f"alter vctl_src dc = {control:.3f}",
-            f"tran 0.2n {number(run)} 0 1n",
-            f"wrdata vco_{control:.3f}.txt v(OUT) v(VDD) v(PD)",
-        ]
-    runs_text = "\n".join(lines)
+    runs_text = point_runs(POINTS, RUNS, "vco")
     return head("whole VCO at the agreement points, as the tune bench drives it", place) + f"""\
 .include {ROOT}/spice/control.spice
 .include {ROOT}/spice/vco_core.spice

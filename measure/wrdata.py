@@ -8,14 +8,19 @@ class MeasureError(Exception):
     """A record is unusable or a figure's events are missing from it."""
 
 
-def read_columns(path, count):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
+
+
+def read_columns(path, count):
+    path = Path(path)
+    text = read_text(path)
 
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
