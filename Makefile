@@ -103,7 +103,7 @@ flow:
 	python3 flow/run.py
 
 # TUNING LINE at the typical corner
-tune: netlists layout venv
+tune: netlists layout model venv
 	signoff sim signoff/chevco.toml tune --corner tt
 	@grep '^#' build/signoff/chevco.sim.tune/spec/tune/tt_vdd_*/post.log
 
