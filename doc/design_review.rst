@@ -310,3 +310,97 @@ start-up after power-down release. Our 30 fast seeds at 3.0 V then gave 0.632 MH
 trigger, the whole VCO, mismatch by simulation, extraction, CI time and the power-down current.
 In power-down the mirror's switches pull the NMOS gate line to VSS and the PMOS gate line to VDD,
 so the always-on sources are off, which the sleep stretch row measures.
+
+Review of the plan for thresholds referred to VREF
+--------------------------------------------------
+
+The plan note "Plan: thresholds referred to VREF" (Change A, part of I0 through the pass device,
+and Change B, the Schmitt trigger on a rail regulated to 2 Vref) was given with the
+specification alone to one reviewer who had no part in it. The reviewer simulated the landed
+six-transistor trigger on an ideal VS with triangles at the 1.2 V and 2.4 V ramp rates at tt,
+ss and ff from -40 to 105 C, and an example regulator (five-transistor OTA with a 2 uA tail,
+10/0.45 um pass PMOS, 1.2 MOhm divider, the trigger with 2 um inputs and 1 um feedback as load)
+at tt and at the ss and ff crossings, and worked the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 26 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 30
+     - serious
+     - The trigger's current is no short pulse. It flows through a feedback device for most of
+       each ramp: 26 to 40 pC a rising ramp at Vctl = 1.2 V with today's lengths (36 to 76 uA
+       peak), 6.8 to 12 pC with 2 um inputs and 1 um feedback. Holding 12 mV without help
+       would take 0.57 to 1.0 nF. The example regulator inside the planned 10 uA swung VS by
+       16.5 to 23.6 mV with 50 pF, 182 to 281 mV with 10 pF and 0.55 to 0.77 V with 2 pF.
+     - The rail's current budget is no longer 10 uA: it may spend what the trigger saves by
+       running at 2.4 V, inside 130 uA at 10 MHz. The trigger's feedback NMOS may take its
+       drain from VDD (its source follows OUT, so the upper threshold stays referred to VS),
+       which moves the rising ramp's current off VS. The regulator's bandwidth and decoupling
+       are sized against the rail bench at both ramp rates. A current-starved trigger was not
+       taken, because its thresholds would follow the devices' own thresholds and not VREF.
+     - rail bench row on VS error at every corner and supply end
+   * - 31
+     - serious
+     - Ct was sized from a hysteresis that the planned lengths do not keep. Lengthening inputs
+       4.4 times and feedback 2.2 times gives dV = 1.58 to 1.68 V on VS = 2.4 V (lower
+       threshold 0.36 to 0.39 V), so K centres near 10.6 MHz/V with Ct = 0.61 pF.
+     - Inputs and feedback are scaled by one factor, so the threshold ratios hold, and Ct is
+       sized from the simulated dV of the chosen trigger at every corner.
+     - Schmitt cell's own row on its hysteresis, gain rows 11 to 18.2 MHz/V
+   * - 32
+     - moderate
+     - The discharge source loses headroom at the bottom of the triangle. The lower threshold
+       falls from 0.744 V (VDD = 3.0 V today) to 0.55 to 0.62 V on VS, and the ramp overshoots
+       it by Ic/Ct times the loop delay (57 V/us at 2.4 V). With a 6 to 10 ns slower trigger
+       tc would reach VSS.
+     - The loop delay is budgeted so that the bottom of tc stays above the discharge source's
+       saturation voltage at ss, -40 C with bcs passives. The delay stage's ramp row holds the
+       lost share of the triangle at 10 %.
+     - delay cell's ramp_lost row, linearity rows
+   * - 33
+     - moderate
+     - Start-up. tc reaches the lower threshold 10 to 20 ns after release, while the example rail
+       took 73 to 114 ns to 99 % and then overshot to 2.66 to 2.96 V, because the pass device
+       only sources and nothing but the divider pulls VS down. It was still 2.57 to 2.81 V at
+       1 us.
+     - VS gets a pull-down path (a shunt or a sink) and the pass gate is slew-limited at
+       release. The wake bench records VS beside the first edge and the settling.
+     - wake rows first_edge and settling at every corner
+   * - 34
+     - moderate
+     - The added rows left out the rail loop's stability, which the specification asks of every
+       feedback amplifier. The pass device's gm spans more than 6 to 1 over the load.
+     - A rail loop bench, broken at the divider, at the smallest and the largest load, with a
+       row of at least 55 degrees at every corner.
+     - rail loop row
+   * - 35
+     - minor
+     - Iv flows into the VREF pin through the bench's 100 Ohm (3.4 mV at Vctl = 2.4 V), so VS
+       moves by 6.9 mV, over half the 12 mV budget, and the OTA's offset is doubled by the
+       divider.
+     - The rail's error is taken against twice the voltage at the VREF pin, which is what the
+       rail is given. The pin drop is linear in Iv and lands in the gain (about 0.3 % of
+       f(2.4 V)).
+     - rail bench row, gain rows
+   * - 36
+     - minor
+     - The delay budget was held against linearity at fast and 3.6 V only, while the slower
+       trigger and level shifter are slowest at ss, -40 C (each extra ns a period costs about
+       0.6 % of span at 2.4 V).
+     - The linearity rows run at every corner and supply end, and at the ff, -40 C, 3.0 V
+       crossing.
+     - linearity rows
+
+The reviewer found no fault in the pass device's dropout (a 10/0.45 um PMOS held 2.40 V at ss,
+-40 C, VDD = 3.0 V under the trigger), in the plan's hysteresis figures (1.226 V at tt on
+VS = 2.4 V), in Change A's current line (Ic = 3 I0 + Iv, kink near 1.193 V outside the tuning
+range), its low end under OTA offset (about 0.62 MHz at worst by hand) and its loop stability
+(MP's gm times R near 0.2 at I0), in OUT and the level shifter in power-down, in the supply
+current (the example rail and trigger drew 5 to 18 uA on average against about 20 uA for the
+trigger on VDD at 3.3 V), and in the level shifter's duty distortion.

@@ -80,8 +80,8 @@ Budgets and figures:
      - about 1.22 V at VS = 2.4 V
    * - pass device dropout
      - VS held at ss, -40 C, VDD = 3.0 V under the trigger's peak current
-   * - rail current (divider, OTA, decoupling)
-     - at most 10 uA; supply at 10 MHz at most 130 uA
+   * - rail current (divider, OTA, standing bias)
+     - what the trigger saves by running at 2.4 V; supply at 10 MHz at most 130 uA
    * - added loop delay (level shift, slower trigger)
      - held so that linearity at fast and 3.6 V stays under 4 %
    * - rail start-up after PD release
@@ -92,12 +92,28 @@ Budgets and figures:
      - 11 to 18.2 MHz/V
 
 Power-down holds OUT low on the VDD side, whatever VS does. After PD release tc starts at
-VSS, the rail comes up within a few hundred ns, and the first ramp then runs as today.
+VSS, the rail comes up with a slew-limited pass gate and a pull-down path on VS, so it does not
+overshoot, and the first ramp then runs as today.
 
 Rows added with the parts: supply pushing at 5 MHz at most 5 %/V at every corner; gain between
 11 and 18.2 MHz/V at both supply ends and at ff, -40 C, 3.0 V, with f(2.4 V) and linearity at
 that crossing; the rail's own bench holding VS error to 1 % of dV over a ramp at every corner;
-and a planted fault that refers the rail to VDD again, caught by the pushing row.
+the rail loop's phase margin at its smallest and largest load, at least 55 degrees at every
+corner; and a planted fault that refers the rail to VDD again, caught by the pushing row.
+
+After the review
+----------------
+
+The review of this plan (design review, findings 30 to 36) changed it in these places:
+
+* The trigger's current flows for most of each ramp, so the rail's budget is no longer 10 uA.
+  The feedback NMOS may take its drain from VDD, which moves the rising ramp's current off VS
+  while its source, and so the upper threshold, still follows OUT.
+* The trigger's inputs and feedback devices are lengthened by one factor, and Ct is sized
+  from the simulated hysteresis of the chosen trigger.
+* The loop delay is budgeted against the bottom of the triangle at ss, -40 C with bcs
+  passives and against linearity at every corner.
+* The rail's error is taken against twice the voltage at the VREF pin.
 
 The model gains a supply term: the hysteresis and the loop delay are fitted as straight lines in
 VDD from the delay-stage bench at 3.0 and 3.6 V, so one parameter set per process corner holds
