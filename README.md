@@ -209,12 +209,16 @@ and the reviews of the plan and of the first circuit in `doc/design_review.rst`.
 
 ## Commands
 
-`make` netlists the schematics, draws the layouts into `build/` and runs the tuning bench at the
-typical corner. `make test` is what CI runs: the netlists, the layouts, the Verilog-A model, the
+`make` netlists the schematics, draws the layouts into `build/`, compiles the Verilog-A model
+(which every sign-off bench loads) and runs the tuning bench at the typical corner. `make test`
+is what CI runs: the netlists, the layouts, the Verilog-A model, the
 counter's d_cosim library, the kit-rule script on every drawn GDS, the unit tests and `signoff
 run` on every configuration in `signoff/`. `.ci/run` installs what is missing (make, patch, g++,
 python3-venv), makes the virtual environment under `build/venv` with the packages of
-`requirements.txt`, calls `make test`, prints `signoff/pending` and its own wall time. Every
+`requirements.txt`, runs `make` on the clean checkout as a new user would, then `make test`,
+and prints `signoff/pending`, its wall time and its CPU-minutes (user plus system time of
+everything it ran). CI may run on a machine with two cores, so the whole is held under 150
+CPU-minutes. Every
 python3 that the Makefile starts, the benches' post scripts included, is that environment's.
 
 These targets run outside CI and record their results under `runs/`:
