@@ -17,6 +17,27 @@ class Ramp(NamedTuple):
     worst_pct: float  # largest deviation of the fitted period, share of the period
 
 
+class SupplyLine(NamedTuple):
+    value: float  # at the reference supply
+    slope: float  # 1/V, change per volt as a share of value
+    reference: float  # V
+
+    def at(self, vdd):
+        return self.value * (1 + self.slope * (vdd - self.reference))
+
+
+class SupplyVtoI(NamedTuple):
+    gain: SupplyLine
+    offset: SupplyLine
+    worst_pct: float  # worst line fit of all supplies
+
+
+class SupplyRamp(NamedTuple):
+    ct_dv: SupplyLine
+    td: SupplyLine
+    worst_pct: float  # worst period fit of all supplies
+
+
 # CHECKS
 
 def points(x, y, least, names):
@@ -76,19 +97,63 @@ def ramp_fit(current, period):
     return Ramp(ct_dv, td, float(100 * worst))
 
 
-def first_ramp_fit(current, first_edge, ramp):
+def first_ramp_fit(current, first_edge, ct_dv, td):
     """Length of the first ramp after power-down release, in regular ramps.
 
-    The first OUT edge comes first_ramp * Ct dV / I + td after release.
+    The first OUT edge comes first_ramp * ct_dv / I + td after release. ct_dv and td are one value
+    or one for each point, so that runs at several supplies can be fitted together.
     """
-    current, first_edge = points(current, first_edge, 1, ("current", "first edge"))
-    positive(current, "ramp current")
-    regular = ramp.ct_dv / current
-    first = np.asarray(first_edge - ramp.td)
+    current = positive(current, "ramp current")
+    first_edge = np.asarray(first_edge, dtype=float)
+    if current.ndim != 1 or first_edge.shape != current.shape:
+        raise MeasureError("current and first edge differ in shape")
+    if not np.all(np.isfinite(first_edge)):
+        raise MeasureError("first edge holds NaN or infinite values")
+    try:
+        ct_dv, td = (np.broadcast_to(np.asarray(value, dtype=float), current.shape) for value in (ct_dv, td))
+    except ValueError:
+        raise MeasureError("ct_dv and td must be one value or one for each point") from None
+    regular = positive(ct_dv, "ct_dv") / current
+    first = first_edge - td
     ratio = float(np.sum(first * regular) / np.sum(regular**2))
     if ratio <= 0:
         raise MeasureError(f"first OUT edge comes before a ramp could end (first ramp {ratio:.4g})")
     return ratio
+
+
+def supply_line(supply, value, reference):
+    """value against VDD as value(reference) * (1 + slope * (VDD - reference)), least squares."""
+    supply, value = points(supply, value, 2, ("supply", "value"))
+    rise, intercept = np.polyfit(supply, value, 1)
+    at_reference = rise * reference + intercept
+    if not np.all(np.sign(value) == np.sign(at_reference)) or at_reference == 0:
+        raise MeasureError(f"the line through {np.array2string(value, precision=4)} changes sign by {reference:g} V, "
+                           "so it takes no slope relative to its value there")
+    return SupplyLine(float(at_reference), float(rise / at_reference), float(reference))
+
+
+def supply_vtoi_fit(supply, drive, current, reference):
+    """Gain and offset as straight lines in VDD, from a V-to-I sweep at each supply."""
+    if not len(supply) == len(drive) == len(current):
+        raise MeasureError(f"{len(supply)} supplies against {len(drive)} drive and {len(current)} current sweeps")
+    lines = [vtoi_fit(x, y) for x, y in zip(drive, current)]
+    return SupplyVtoI(
+        supply_line(supply, [line.gain for line in lines], reference),
+        supply_line(supply, [line.offset for line in lines], reference),
+        max(line.worst_pct for line in lines),
+    )
+
+
+def supply_ramp_fit(supply, current, period, reference):
+    """ct_dv and td as straight lines in VDD, from the periods against ramp current at each supply."""
+    if not len(supply) == len(current) == len(period):
+        raise MeasureError(f"{len(supply)} supplies against {len(current)} current and {len(period)} period sets")
+    ramps = [ramp_fit(x, y) for x, y in zip(current, period)]
+    return SupplyRamp(
+        supply_line(supply, [ramp.ct_dv for ramp in ramps], reference),
+        supply_line(supply, [ramp.td for ramp in ramps], reference),
+        max(ramp.worst_pct for ramp in ramps),
+    )
 
 
 def harmonic(charge, discharge):

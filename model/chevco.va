@@ -11,11 +11,17 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
   electrical level;  // OUT before the drivers, 0 to 1
 
   // FITTED, defaults from the typical corner
-  (*type="instance"*) parameter real gain = 29.3e-6 from (0:inf);    // A/V, Ic per volt of Vctl - Vref
-  (*type="instance"*) parameter real offset = 0.69e-6;               // A, Ic at Vctl = Vref
-  (*type="instance"*) parameter real ct_dv = 0.86e-12 from (0:inf);  // C, Ct times the Schmitt hysteresis
-  (*type="instance"*) parameter real td = 3.9e-9 from [0:inf);       // s, loop delay of each half period
-  (*type="instance"*) parameter real first_ramp = 2.5 from (0:inf);  // first ramp after PD release, in ramps
+  // Each of gain, offset, ct_dv and td is its value at VDD = 3.3 V, and the matching _vdd
+  // parameter is its change per volt of VDD as a share of that value.
+  (*type="instance"*) parameter real gain = 29.29e-6 from (0:inf);   // A/V, Ic per volt of Vctl - Vref
+  (*type="instance"*) parameter real gain_vdd = 0.0066;              // 1/V
+  (*type="instance"*) parameter real offset = 0.693e-6;              // A, Ic at Vctl = Vref
+  (*type="instance"*) parameter real offset_vdd = 0.025;             // 1/V
+  (*type="instance"*) parameter real ct_dv = 0.862e-12 from (0:inf); // C, Ct times the Schmitt hysteresis
+  (*type="instance"*) parameter real ct_dv_vdd = 0.32;               // 1/V
+  (*type="instance"*) parameter real td = 3.95e-9 from [0:inf);      // s, loop delay of each half period
+  (*type="instance"*) parameter real td_vdd = -0.224;                // 1/V
+  (*type="instance"*) parameter real first_ramp = 2.48 from (0:inf); // first ramp after PD release, in ramps
   (*type="instance"*) parameter real rvtoi = 34.5e3 from (0:inf);    // Ohm, V-to-I resistor to VREF
 
   // PINS
@@ -34,8 +40,12 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
   localparam real SHARP = 50;    // direction against the turn node
   localparam real TRIP = 1e4;    // turn against the phase
   localparam real VSOFT = 1e-3;  // V, rounding of Iv at Vctl = Vref
+  localparam real VNOM = 3.3;    // V, reference of the supply lines
+  localparam real VLOW = 3.0;    // V, the supply lines are fitted from VLOW to VHIGH
+  localparam real VHIGH = 3.6;
 
-  real vdd, vddl, drive, ic, iv, period, frequency, start, asleep, held, enabled;
+  real vdd, vddl, supply, transconductance, standing, charge, delay;
+  real drive, ic, iv, period, frequency, start, asleep, held, enabled;
   real direction, target, remaining;
 
   analog begin
@@ -55,19 +65,28 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
     else
       held = asleep;
 
+    // SUPPLY LINES
+    // The lines are held at their ends outside the fitted range, because below it ct_dv would
+    // fall towards zero and a supply ramp from 0 V would start a runaway oscillation.
+    supply = min(max(vdd, VLOW), VHIGH) - VNOM;
+    transconductance = gain * (1 + gain_vdd * supply);
+    standing = offset * (1 + offset_vdd * supply);
+    charge = ct_dv * (1 + ct_dv_vdd * supply);
+    delay = td * (1 + td_vdd * supply);
+
     // V-TO-I STAGE
     drive = 0.5 * (V(VCTL, VREF) + sqrt(V(VCTL, VREF) * V(VCTL, VREF) + VSOFT * VSOFT));
-    ic = offset + gain * drive;
+    ic = standing + transconductance * drive;
     ic = 0.5 * (ic + sqrt(ic * ic + imin * imin));
     iv = (1 - asleep) * drive / rvtoi;
 
     // FREQUENCY
-    period = 2 * ct_dv / ic + 2 * td;
+    period = 2 * charge / ic + 2 * delay;
     frequency = 1 / period;
 
     // The first ramp starts from tc = 0, so power-down holds the phase below 0 by the part of
     // a half period that the longer first ramp adds.
-    start = 1 - 2 * frequency * (first_ramp * ct_dv / ic + td);
+    start = 1 - 2 * frequency * (first_ramp * charge / ic + delay);
 
     // PHASE
     direction = tanh(SHARP * V(turn));

@@ -12,8 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.fit import first_ramp_fit, harmonic, ramp_fit, vtoi_fit, worst_error_pct  # noqa: E402
-from measure.model import corner, frequencies, held, read_record  # noqa: E402
+from measure.fit import (  # noqa: E402
+    first_ramp_fit,
+    harmonic,
+    ramp_fit,
+    supply_line,
+    supply_ramp_fit,
+    supply_vtoi_fit,
+    vtoi_fit,
+    worst_error_pct,
+)
+from measure.model import FITTED, VDD_REF, corner, expected_period, frequencies, held_currents, read_record  # noqa: E402
 
 GAIN = 29.3e-6  # A/V
 OFFSET = 0.69e-6  # A
@@ -22,9 +31,23 @@ TD = 3.9e-9  # s
 FIRST_RAMP = 2.5
 VDD = 3.3
 
+# supply terms, 1/V
+GAIN_VDD = 0.0066
+OFFSET_VDD = 0.025
+CT_DV_VDD = 0.32
+TD_VDD = -0.21
+SUPPLIES = (3.0, 3.6)
+CURRENTS = np.array([5.2e-6, 18.4e-6, 36e-6])
+
 
 def period(current):
     return 2 * CT_DV / current + 2 * TD
+
+
+def supply_period(current, vdd):
+    ct_dv = CT_DV * (1 + CT_DV_VDD * (vdd - VDD_REF))
+    td = TD * (1 + TD_VDD * (vdd - VDD_REF))
+    return 2 * ct_dv / current + 2 * td
 
 
 # FITS
@@ -60,7 +83,96 @@ def test_first_ramp_known_ratio():
     current = np.array([5.2e-6, 18.4e-6, 36e-6])
     ramp = ramp_fit(current, period(current))
     first = FIRST_RAMP * CT_DV / current + TD
-    assert first_ramp_fit(current, first, ramp) == pytest.approx(FIRST_RAMP, rel=1e-6)
+    assert first_ramp_fit(current, first, ramp.ct_dv, ramp.td) == pytest.approx(FIRST_RAMP, rel=1e-6)
+
+
+def test_first_ramp_each_supply():
+    current = np.concatenate([CURRENTS, CURRENTS])
+    ct_dv = np.repeat([0.78e-12, 0.95e-12], 3)
+    td = np.repeat([4.2e-9, 3.7e-9], 3)
+    first = FIRST_RAMP * ct_dv / current + td
+    assert first_ramp_fit(current, first, ct_dv, td) == pytest.approx(FIRST_RAMP, rel=1e-6)
+    with pytest.raises(MeasureError):
+        first_ramp_fit(current, first, ct_dv[:2], td)
+    with pytest.raises(MeasureError):
+        first_ramp_fit(current, first[:-1], ct_dv, td)
+
+
+# SUPPLY LINES
+
+def test_supply_line_known_slope():
+    line = supply_line(SUPPLIES, [CT_DV * (1 + CT_DV_VDD * (vdd - VDD_REF)) for vdd in SUPPLIES], VDD_REF)
+    assert line.value == pytest.approx(CT_DV, rel=1e-9)
+    assert line.slope == pytest.approx(CT_DV_VDD, rel=1e-9)
+    assert line.at(3.6) == pytest.approx(CT_DV * (1 + 0.3 * CT_DV_VDD), rel=1e-9)
+
+
+def test_supply_line_flat():
+    line = supply_line(SUPPLIES, [CT_DV, CT_DV], VDD_REF)
+    assert line.value == pytest.approx(CT_DV, rel=1e-9)
+    assert abs(line.slope) < 1e-9
+
+
+def test_supply_ramp_known_slopes():
+    # periods at two supplies from known lines must give those lines back, in either order
+    periods = [supply_period(CURRENTS, vdd) for vdd in SUPPLIES]
+    for order in (slice(None), slice(None, None, -1)):
+        ramp = supply_ramp_fit(SUPPLIES[order], [CURRENTS, CURRENTS][order], periods[order], VDD_REF)
+        assert ramp.ct_dv.value == pytest.approx(CT_DV, rel=1e-6)
+        assert ramp.ct_dv.slope == pytest.approx(CT_DV_VDD, rel=1e-6)
+        assert ramp.td.value == pytest.approx(TD, rel=1e-6)
+        assert ramp.td.slope == pytest.approx(TD_VDD, rel=1e-6)
+        assert ramp.worst_pct < 1e-6
+
+
+def test_supply_ramp_worst_both_orders():
+    periods = [supply_period(CURRENTS, vdd) for vdd in SUPPLIES]
+    bent = periods[1].copy()
+    bent[1] *= 1.02
+    forward = supply_ramp_fit(SUPPLIES, [CURRENTS, CURRENTS], [periods[0], bent], VDD_REF)
+    backward = supply_ramp_fit(SUPPLIES[::-1], [CURRENTS, CURRENTS], [bent, periods[0]], VDD_REF)
+    assert forward.worst_pct > 0.5
+    assert forward.worst_pct == pytest.approx(backward.worst_pct)
+
+
+def test_supply_vtoi_known_slopes():
+    drive = np.linspace(0.1, 1.2, 13)
+    currents = [GAIN * (1 + GAIN_VDD * (vdd - VDD_REF)) * drive + OFFSET * (1 + OFFSET_VDD * (vdd - VDD_REF)) for vdd in SUPPLIES]
+    line = supply_vtoi_fit(SUPPLIES, [drive, drive], currents, VDD_REF)
+    assert line.gain.value == pytest.approx(GAIN, rel=1e-6)
+    assert line.gain.slope == pytest.approx(GAIN_VDD, rel=1e-4)
+    assert line.offset.value == pytest.approx(OFFSET, rel=1e-6)
+    assert line.offset.slope == pytest.approx(OFFSET_VDD, rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "supplies, values",
+    [
+        ([3.3], [CT_DV]),
+        ([3.0, 3.0], [CT_DV, CT_DV]),
+        ([3.0, 3.6], [CT_DV]),
+        ([3.0, np.nan], [CT_DV, CT_DV]),
+        ([3.0, 3.6], [CT_DV, np.inf]),
+        ([3.0, 3.6], [-CT_DV, CT_DV]),
+    ],
+    ids=["single", "duplicate", "ragged", "nan", "infinite", "zero_at_reference"],
+)
+def test_supply_line_rejects(supplies, values):
+    with pytest.raises(MeasureError):
+        supply_line(supplies, values, VDD_REF)
+
+
+def test_supply_fits_reject():
+    periods = [supply_period(CURRENTS, vdd) for vdd in SUPPLIES]
+    with pytest.raises(MeasureError):
+        supply_ramp_fit(SUPPLIES, [CURRENTS], periods[:1], VDD_REF)
+    with pytest.raises(MeasureError):
+        supply_ramp_fit(SUPPLIES, [CURRENTS, CURRENTS], [periods[0], periods[1][:2]], VDD_REF)
+    with pytest.raises(MeasureError):
+        supply_ramp_fit(SUPPLIES[:1] * 2, [CURRENTS, CURRENTS], periods, VDD_REF)
+    drive = np.linspace(0.1, 1.2, 13)
+    with pytest.raises(MeasureError):
+        supply_vtoi_fit(SUPPLIES, [drive], [GAIN * drive + OFFSET], VDD_REF)
 
 
 def test_harmonic_both_orders():
@@ -115,9 +227,14 @@ def test_worst_error_rejects():
 
 # RECORDS
 
-def write_run(path, frequency, release=0.2e-6, first=0.1e-6, stop=2e-6, ramp=1e-9):
-    """OUT, VDD and PD of a run whose OUT starts first after release at the given frequency."""
-    rises = release + first + np.arange(0, stop, 1 / frequency)
+def write_run(path, frequency, release=0.2e-6, first=0.1e-6, stop=2e-6, ramp=1e-9, periods=None):
+    """OUT, VDD and PD of a run whose OUT starts first after release at the given frequency.
+
+    periods, if given, lists each period in turn in place of the frequency's.
+    """
+    if periods is None:
+        periods = np.full(int(stop * frequency) + 1, 1 / frequency)
+    rises = release + first + np.concatenate([[0.0], np.cumsum(periods)])
     rises = rises[rises + 1 / frequency < stop]
     times, levels = [0.0], [0.0]
     for rise in rises:
@@ -153,18 +270,50 @@ def test_frequencies_rejects(tmp_path):
         frequencies(tmp_path, "vco", (2.4,))
 
 
-def test_held_rejects_unsettled():
-    time = np.linspace(0, 1e-6, 11)
-    assert held(time, np.full(11, 5e-6), 0.5e-6) == pytest.approx(5e-6)
+def test_frequencies_rejects_unsettled(tmp_path):
+    # the period before the measured three runs 0.5 % long
+    write_run(tmp_path / "vco_1.800.txt", 5e6, stop=2.2e-6, periods=[200e-9] * 4 + [201e-9] + [200e-9] * 3)
+    with pytest.raises(MeasureError, match="settled"):
+        frequencies(tmp_path, "vco", (1.8,))
+    write_run(tmp_path / "vco_1.800.txt", 5e6, stop=2.2e-6, periods=[200e-9] * 4 + [200.1e-9] + [200e-9] * 3)
+    assert frequencies(tmp_path, "vco", (1.8,))[0] == pytest.approx([5e6], rel=1e-6)
+
+
+def test_frequencies_needs_a_period_before(tmp_path):
+    # four rises after release make three periods, and none before them to judge settling by
+    write_run(tmp_path / "vco_1.800.txt", 5e6, stop=1.1e-6)
+    with pytest.raises(MeasureError, match="edges"):
+        frequencies(tmp_path, "vco", (1.8,))
+
+
+def test_held_currents(tmp_path):
+    path = tmp_path / "held.txt"
+    rows = [(1e-6, 2e-6, 1e-6, -2e-6), (4e-6, 6e-6, 4e-6, -12e-6)]
+    path.write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    assert held_currents(path, [2e-6, 8e-6]) == pytest.approx([2e-6, 8e-6], rel=1e-9)
+
     with pytest.raises(MeasureError):
-        held(time, np.linspace(4e-6, 5e-6, 11), 0.5e-6)
+        held_currents(path, [8e-6, 2e-6])
+    with pytest.raises(MeasureError):
+        held_currents(path, [2e-6, 8e-6, 20e-6])
+    with pytest.raises(MeasureError):
+        held_currents(tmp_path / "absent.txt", [2e-6])
+    path.write_text("1e-6 2e-6 1e-6\n")
+    with pytest.raises(MeasureError):
+        held_currents(path, [2e-6])
+    # a discharge current of the wrong sign
+    path.write_text("1e-6 2e-6 1e-6 2e-6\n")
+    with pytest.raises(MeasureError):
+        held_currents(path, [2e-6])
 
 
 def test_record_rejects(tmp_path):
     good = {
         "corner": "tt", "process": "tt", "vdd": 3.3, "vddl": 1.2, "temp": 27, "error_pct": 0.6, "extracted": ["delay"],
-        "parameters": {"gain": GAIN, "offset": OFFSET, "ct_dv": CT_DV, "td": TD, "first_ramp": FIRST_RAMP, "rvtoi": 35e3},
+        "parameters": {"gain": GAIN, "gain_vdd": GAIN_VDD, "offset": OFFSET, "offset_vdd": OFFSET_VDD, "ct_dv": CT_DV,
+                       "ct_dv_vdd": CT_DV_VDD, "td": TD, "td_vdd": TD_VDD, "first_ramp": FIRST_RAMP, "rvtoi": 35e3},
     }
+    assert set(good["parameters"]) == set(FITTED)
     path = tmp_path / "fit.json"
     path.write_text(json.dumps(good))
     assert read_record(path)["parameters"]["ct_dv"] == CT_DV
@@ -174,7 +323,7 @@ def test_record_rejects(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(MeasureError):
         read_record(path)
-    del good["parameters"]["td"]
+    del good["parameters"]["td_vdd"]
     path.write_text(json.dumps(good))
     with pytest.raises(MeasureError):
         read_record(path)
@@ -194,22 +343,32 @@ def test_corner_needs_signoff(monkeypatch):
 
 # VERILOG-A MODEL
 
-def test_model_runs_its_equations(tmp_path):
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
     # The model is compiled from source here, so a missing openvaf or ngspice fails the test.
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the path"
-    subprocess.run(["openvaf", str(ROOT / "model" / "chevco.va"), "-o", str(tmp_path / "chevco.osdi")],
+    folder = tmp_path_factory.mktemp("osdi")
+    subprocess.run(["openvaf", str(ROOT / "model" / "chevco.va"), "-o", str(folder / "chevco.osdi")],
                    check=True, capture_output=True)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{tmp_path}/chevco.osdi'\n")
+    return folder / "chevco.osdi"
+
+
+# The supply lines are held at their ends, so 2.7 V runs as 3.0 V does.
+@pytest.mark.parametrize("vdd, used", [(3.3, 3.3), (3.0, 3.0), (3.6, 3.6), (2.7, 3.0)])
+def test_model_runs_its_equations(tmp_path, osdi, vdd, used):
+    parameters = {"gain": GAIN, "gain_vdd": GAIN_VDD, "offset": OFFSET, "offset_vdd": OFFSET_VDD, "ct_dv": CT_DV,
+                  "ct_dv_vdd": CT_DV_VDD, "td": TD, "td_vdd": TD_VDD, "first_ramp": FIRST_RAMP}
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
     (tmp_path / "check.sp").write_text(f"""* chevco model check
 .model chevco_va chevco
-vvdd VDD 0 {VDD}
+vvdd VDD 0 {vdd}
 vvddl VDDL 0 1.2
 vctl VCTL 0 1.8
 vref VREF 0 1.2
-vpd PD 0 pwl(0 {VDD} 0.2u {VDD} 0.201u 0 1.5u 0 1.501u {VDD})
+vpd PD 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.5u 0 1.501u {vdd})
 vtest TEST 0 pwl(0 1.2 1.8u 1.2 1.801u 0)
-nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va gain={GAIN} offset={OFFSET} ct_dv={CT_DV} td={TD} first_ramp={FIRST_RAMP}
+nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va {" ".join(f"{name}={value}" for name, value in parameters.items())}
 cout OUT 0 100f
 .control
 tran 0.2n 2u 0 1n
@@ -221,13 +380,19 @@ wrdata run.txt v(OUT) v(VDD) v(PD) v(LCLK)
                    env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     time, out, _, pd, lclk = np.loadtxt(tmp_path / "run.txt")[:, [0, 1, 3, 5, 7]].T
 
-    current = OFFSET + GAIN * 0.6
-    rises = time[1:][(out[:-1] < VDD / 2) & (out[1:] >= VDD / 2)]
+    step = used - 3.3
+    current = OFFSET * (1 + OFFSET_VDD * step) + GAIN * (1 + GAIN_VDD * step) * 0.6
+    ct_dv = CT_DV * (1 + CT_DV_VDD * step)
+    td = TD * (1 + TD_VDD * step)
+    expected = 2 * ct_dv / current + 2 * td
+    assert expected_period(parameters, 1.8, vdd) == pytest.approx(expected, rel=1e-12)
+
+    rises = time[1:][(out[:-1] < vdd / 2) & (out[1:] >= vdd / 2)]
     running = rises[rises < 1.5e-6]
-    assert 1 / np.mean(np.diff(running[1:])) == pytest.approx(1 / period(current), rel=2e-3)
-    assert running[0] - 0.2005e-6 == pytest.approx(FIRST_RAMP * CT_DV / current + TD, rel=0.05)
+    assert 1 / np.mean(np.diff(running[1:])) == pytest.approx(1 / expected, rel=2e-3)
+    assert running[0] - 0.2005e-6 == pytest.approx(FIRST_RAMP * ct_dv / current + td, rel=0.05)
 
     asleep = (time > 1.52e-6) & (time < 1.8e-6)
-    assert np.all(out[asleep] < 0.01 * VDD)
+    assert np.all(out[asleep] < 0.01 * vdd)
     assert np.all(lclk[asleep] < 0.01 * 1.2)
     assert np.all(lclk[time > 1.82e-6] > 0.99 * 1.2)
