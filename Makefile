@@ -77,18 +77,24 @@ build/model/chevco.osdi: model/chevco.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Outside CI: the model bench at each corner for its fitted parameters, then the model alone
-# from 1.2 to 2.4 V in 10 mV steps, recorded in runs/model-sweep.
+# Outside CI: the model bench at each corner and supply end for its fitted parameters, then
+# the model alone from 1.2 to 2.4 V in 10 mV steps, recorded in runs/model-sweep. The bench's
+# --at lists MODEL_SUPPLIES.
 MODEL_CORNERS = tt slow fast
+MODEL_SUPPLIES = 3.0 3.6
+MODEL_RECORDS = $(foreach corner,$(MODEL_CORNERS),$(MODEL_SUPPLIES:%=build/model-sweep/$(corner)_%.json))
 model-sweep: netlists layout model venv
 	rm -rf build/model-sweep
 	mkdir -p build/model-sweep
 	@for corner in $(MODEL_CORNERS); do \
 	  echo "== signoff sim model --corner $$corner"; \
-	  signoff sim signoff/chevco.toml model --corner $$corner || exit 1; \
-	  cp build/signoff/chevco.sim.model/spec/model/$$corner/fit.json build/model-sweep/$$corner.json || exit 1; \
+	  signoff sim signoff/chevco.toml model --corner $$corner --at vdd=3.0,3.6 || exit 1; \
+	  for vdd in $(MODEL_SUPPLIES); do \
+	    cp build/signoff/chevco.sim.model/spec/model/$${corner}_vdd_$$vdd/fit.json build/model-sweep/$${corner}_$$vdd.json || exit 1; \
+	  done; \
 	done
-	python3 -m measure.model sweep build/model-sweep runs/model-sweep $(MODEL_CORNERS:%=build/model-sweep/%.json)
+	rm -rf runs/model-sweep
+	python3 -m measure.model sweep build/model-sweep runs/model-sweep $(MODEL_RECORDS)
 
 # KIT RULES (LU.b and wide-line spacing) on every drawn GDS, by KLayout's own Python
 PYTHON_EXE ?= /opt/eda/bin/python3
