@@ -581,7 +581,7 @@ def sweep(work, output, paths):
         csv.write_text("vctl_v,f_mhz\n" + "".join(f"{control:.3f},{value:.6g}\n" for control, value in zip(SWEEP, frequency)))
         rows.append((record, line, frequency))
     (output / "README.md").write_text(sweep_report(rows))
-    return [f"# {record['corner']} at {record['vdd']:g} V  gain {line.slope:.4g} MHz/V  f {frequency[0]:.4g} to {frequency[-1]:.4g} MHz  "
+    return [f"# {record['corner']} at {record['vdd']:.1f} V  gain {line.slope:.4g} MHz/V  f {frequency[0]:.4g} to {frequency[-1]:.4g} MHz  "
             f"linearity {line.linearity_pct:.3g} %" for record, line, frequency in rows]
 
 
@@ -591,7 +591,7 @@ def listed(words):
 
 def sweep_report(rows):
     line_rows = "\n".join(
-        f"| {record['corner']} | {record['process']} | {record['vdd']:g} | {record['temp']:g} | {line.slope:.2f} | "
+        f"| {record['corner']} | {record['process']} | {record['vdd']:.1f} | {record['temp']:g} | {line.slope:.2f} | "
         f"{frequency[0]:.3f} | {frequency[-1]:.2f} | {line.linearity_pct:.2f} | {record['error_pct']:.2f} |"
         for record, line, frequency in rows
     )
@@ -612,11 +612,11 @@ def sweep_report(rows):
 
 These figures come from the Verilog-A model alone, not from the transistors. The run is `make
 model-sweep`. For each corner it ran the model bench at both supply ends (`signoff sim
-signoff/chevco.toml model --corner C`), which fits one parameter set for the corner from its
-block benches at {listed([f"{supply:g}" for supply in SUPPLIES])} V, and then swept the model with the
-fitted parameters from {first:.1f} to {last:.1f} V in 10 mV steps in one ngspice run at each supply.
-Each point is measured over the last {PERIODS} periods after a power-down release.
-`CORNER_VDD.csv` holds the frequency against Vctl. {source}
+signoff/chevco.toml model --corner C --at vdd={",".join(f"{supply:.1f}" for supply in SUPPLIES)}`), which fits one parameter set for the
+corner from its block benches at {listed([f"{supply:.1f}" for supply in SUPPLIES])} V. It then swept the model with that set from
+{first:.1f} to {last:.1f} V in 10 mV steps, in one ngspice run at each supply. Each point is measured over
+the last {PERIODS} periods after a power-down release. `CORNER_3v0.csv` and `CORNER_3v6.csv` hold the
+frequency against Vctl. {source}
 
 Linearity is the largest deviation from the least-squares line over all {len(SWEEP)} points, in
 percent of the line's span. The model error is the model bench's own figure at that supply, the

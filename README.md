@@ -66,21 +66,22 @@ neighbouring line, so this script is the check that catches them.
 
 `model/chevco.va` models the whole macro behind the ports of `chevco`. OpenVAF compiles it into
 `build/model/chevco.osdi` (`make model`), and the `osdi` key of `signoff/chevco.toml` loads it in
-every sign-off run. An instance takes its fitted parameters on its own line:
-
-```
-.model chevco_va chevco
-nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL VSS chevco_va gain=29.3u offset=0.69u ct_dv=0.86p td=3.9n
-```
+every sign-off run.
 
 The model follows the circuit's own equations. The charge current is a straight line in the
 control voltage, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the loop
-adds td to each half period:
+adds td to each half period. The hysteresis grows with VDD and the loop delay shrinks with it, so
+ct_dv and td are straight lines in VDD about 3.3 V, and so are gain and offset, which move far
+less:
 
 ```
-Ic = gain (Vctl - Vref) + offset
-T  = 2 ct_dv / Ic + 2 td,   f = 1 / T
+s  = min(max(VDD, 3.0), 3.6) - 3.3
+Ic = gain (1 + gain_vdd s) (Vctl - Vref) + offset (1 + offset_vdd s)
+T  = 2 ct_dv (1 + ct_dv_vdd s) / Ic + 2 td (1 + td_vdd s),   f = 1 / T
 ```
+
+The lines are fitted at 3.0 and 3.6 V and held at those ends outside the range, because below it
+ct_dv would fall towards zero and a supply ramp from 0 V would start a runaway oscillation.
 
 An internal node integrates the phase with ddt at 2f, in half periods. It turns at 0 and 1 as Ct
 does at the thresholds, so it stays bounded however long the run, and OUT is high while it
@@ -95,59 +96,118 @@ which keeps the turns within 1e-5 of a half period.
 
 | parameter | unit | meaning | from |
 |---|---|---|---|
-| gain | A/V | Ic per volt of Vctl - Vref | V-to-I step |
-| offset | A | Ic at Vctl = Vref (2 I0 with the 10 uA reference) | V-to-I step |
-| ct_dv | C | Ct times the hysteresis, with the charge lost at each ramp start | delay step |
-| td | s | delay of the switches, Schmitt trigger and chain in each half period | delay step |
-| first_ramp | | first ramp after PD release, in regular ramps | delay step |
-| rvtoi | Ohm | V-to-I resistor, which sets the current that VREF takes | V-to-I step |
+| gain | A/V | Ic per volt of Vctl - Vref, at 3.3 V | V-to-I step |
+| offset | A | Ic at Vctl = Vref (2 I0 with the 10 uA reference), at 3.3 V | V-to-I step |
+| ct_dv | C | Ct times the hysteresis, with the charge lost at each ramp start, at 3.3 V | ring step |
+| td | s | delay of the switches, Schmitt trigger and chain in each half period, at 3.3 V | ring step |
+| gain_vdd, offset_vdd, ct_dv_vdd, td_vdd | 1/V | change of gain, offset, ct_dv and td per volt of VDD, as a share of the value at 3.3 V | the same steps at both supplies |
+| first_ramp | | first ramp after PD release, in regular ramps | ring step, both supplies |
+| rvtoi | Ohm | V-to-I resistor, which sets the current that VREF takes | V-to-I step, mean of both supplies |
 | rout, gbias, tedge, vlogic | | pin drive, IBIAS load, edge time and width of the PD and TEST thresholds | fixed |
+
+The defaults are the typical corner's fit.
+
+### Using the model in a testbench
+
+ngspice must load the compiled model before it reads the circuit. Either the `.spiceinit` file
+holds `osdi /path/to/build/model/chevco.osdi`, as signoff's own start-up file does, or the deck
+opens with a `.control` block that holds `pre_osdi` with the same path. An `osdi` command in the
+deck's later `.control` section comes too late and leaves "Unknown model type chevco", and so
+does `pre_osdi` in `.spiceinit`. A deck with the typical corner's set:
+
+```
+* chevco model at the low supply end
+.control
+pre_osdi /path/to/build/model/chevco.osdi
+.endc
+.model chevco_va chevco
+...
+nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va gain=29.29u gain_vdd=0.0066
++ offset=0.693u offset_vdd=0.025 ct_dv=0.862p ct_dv_vdd=0.32 td=3.95n td_vdd=-0.224 first_ramp=2.48
+```
 
 ### Fitting bench
 
-The `model` bench (`python3 -m measure.model fit`) fits the model at the corner that signoff
-gives it and holds it to the transistors. It simulates the cells that signoff supplies, so the
-drawn ones are extracted, and each step is its own ngspice run:
+The `model` bench (`python3 -m measure.model fit`) fits one parameter set for the corner that
+signoff gives it and holds the model to the transistors at the supply that the bench runs at
+(SIGNOFF_VDD). The fit itself runs at 3.0 and 3.6 V whatever that supply is, so both supply ends
+of a corner print the same set. The bench simulates the cells that signoff supplies, so the drawn
+ones are extracted, and each step is its own ngspice run:
 
-1. V-to-I step: the control level (bias, vtoi and mirror) into the delay stage with Ct's node
-   held at VDD/2 and FB held low, then high, so ICH and IDIS sit where the switches keep them on
-   a ramp. Vctl runs from 1.2 to 2.4 V in 50 mV steps. Ic is the harmonic mean of the charge and
-   discharge currents, gain and offset are a least-squares line on the relative error, and the
-   current into VREF gives rvtoi.
-2. Delay step: the mirror, delay stage, Ct, Schmitt trigger, chain and level shifter with the
-   core's wire loads, fed by a bench current into the mirror at the Ic of 1.35, 1.8 and 2.4 V.
-   Two more mirrors take the same current with their switches held as in the first step, and
-   give the current that each period is set against. The periods give ct_dv and td from
-   T = 2 ct_dv / I + 2 td, and the first OUT edge after release gives first_ramp.
-3. The model with these parameters at 1.35, 1.8 and 2.4 V, in the whole-VCO fixture.
-4. The whole VCO at the same points, driven as in the tune bench.
+1. V-to-I step, at 3.0 and 3.6 V: the control level (bias, vtoi and mirror) into the delay stage
+   with Ct's node held at VDD/2 and FB held low, then high, so ICH and IDIS sit where the
+   switches keep them on a ramp. Vctl runs from 1.2 to 2.4 V in 50 mV steps. Ic is the harmonic
+   mean of the charge and discharge currents, gain and offset are a least-squares line on the
+   relative error, and the current into VREF gives rvtoi.
+2. Held step, at 3.0 and 3.6 V: the mirror and delay stage in DC, fed by a bench current into the
+   mirror at the Ic of 1.35, 1.8 and 2.4 V, with the switches held as in the first step. The
+   harmonic mean of the charge and discharge copies is the current that each ring period is set
+   against.
+3. Ring step, at 3.0 and 3.6 V: the mirror, delay stage, Ct, Schmitt trigger, chain and level
+   shifter with the core's wire loads, fed by the same bench currents. The periods give ct_dv and
+   td from T = 2 ct_dv / I + 2 td, and the first OUT edges after release give first_ramp over both
+   supplies.
+4. Each parameter's line runs through its values at the two supplies, which gives its value at
+   3.3 V and its supply term.
+5. The model with this set at 1.35, 1.8 and 2.4 V, in the whole-VCO fixture at SIGNOFF_VDD.
+6. The whole VCO at the same points and supply, driven as in the tune bench.
 
-It prints error_pct, the largest |f_model - f_transistor| / f_transistor of the three points,
-with the fitted parameters and each point's frequencies. A failed simulation, or a record without
-the edges it needs, fails the bench. It takes about 2 to 2.5 CPU minutes per corner.
+It prints the set, the fit at each supply, each ring period and each point's frequencies. The
+judged figures are error_pct, the largest |f_model - f_transistor| / f_transistor of the three
+points, and gain_mhz_per_v, the model's own slope from 1.35 to 2.4 V. A failed simulation, or a
+record without the edges it needs, fails the bench.
 
-The mirror stays in the delay step on purpose. Its outputs swing each time a switch turns, and
+Each frequency is taken over the last three periods of its run, and the period before them must
+agree with their mean to 0.1 %, so a run cut short fails instead of reading a settling VCO. A
+ring run lasts 0.2 us before release and six periods of a guess that takes ct_dv as 0.33 pC per
+volt of VDD, a tenth or more above every fit. A whole-VCO run lasts 1 us after release, for the
+first edge (at most 0.92 us, slow corner at 1.35 V and 3.6 V) and the control loop's settling,
+and then five periods of the model. Every transient keeps a 1 ns maximum step. At 2 and 4 ns no
+ring or whole-VCO frequency moved by more than 0.06 %, but the runs were hardly shorter, because
+the edges rather than the ramps set the number of steps, and at 8 ns a ring run stopped with
+"timestep too small". A run of the bench takes about 1.0 to 1.25 CPU minutes.
+
+The mirror stays in the ring step on purpose. Its outputs swing each time a switch turns, and
 the current on a ramp runs about 7 % below its DC value. A delay stage fed by ideal sources gave
 a model 7.5 % fast at 1.35 V. With the mirror in, and each period set against the DC current of
-the held copies, that effect lands in ct_dv and td.
+the held copies, that effect lands in ct_dv and td. The held copies run apart from the ring
+because in its transient they took 60 % of the time and gave the same current to 1e-5.
 
-| corner | gain (uA/V) | offset (uA) | ct_dv (pC) | td (ns) | first_ramp | rvtoi (kOhm) | error at 1.35 / 1.8 / 2.4 V | error_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt | 29.29 | 0.692 | 0.861 | 3.91 | 2.49 | 34.5 | -0.51 / +0.64 / -0.20 % | 0.64 |
-| slow | 26.84 | 0.682 | 0.889 | 4.66 | 2.53 | 37.6 | -0.58 / +0.90 / -0.39 % | 0.90 |
-| fast | 32.05 | 0.712 | 0.835 | 3.53 | 2.30 | 31.6 | -0.50 / +0.58 / -0.12 % | 0.57 |
+The fitted sets, with each supply term in percent per volt:
 
-These come from the run recorded in `runs/model-sweep`, with mirror, delay, tcap and schmitt
-extracted and the other cells schematic. `make model-sweep` (outside CI) runs the bench at each
-corner and then sweeps the model alone from 1.2 to 2.4 V in 10 mV steps, one ngspice run per
-corner. It records the frequency against Vctl and a table of the model's line there.
+| corner | gain (uA/V) | gain_vdd | offset (uA) | offset_vdd | ct_dv (pC) | ct_dv_vdd | td (ns) | td_vdd | first_ramp | rvtoi (kOhm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 29.29 | 0.66 | 0.693 | 2.52 | 0.862 | 32.0 | 3.95 | -22.4 | 2.48 | 34.5 |
+| slow | 26.90 | 0.74 | 0.687 | 2.46 | 0.979 | 30.5 | 4.38 | -20.2 | 2.42 | 37.6 |
+| fast | 32.00 | 0.56 | 0.706 | 2.81 | 0.762 | 31.9 | 3.72 | -16.9 | 2.39 | 31.6 |
+
+The model against the transistors at each supply end:
+
+| corner | VDD (V) | error at 1.35 / 1.8 / 2.4 V | error_pct | model gain (MHz/V) |
+|---|---|---|---|---|
+| tt | 3.0 | -0.53 / +0.80 / -0.37 % | 0.80 | 15.25 |
+| tt | 3.3 | -0.61 / +0.48 / -0.40 % | 0.61 | 14.22 |
+| tt | 3.6 | -0.52 / +0.53 / -0.08 % | 0.53 | 13.32 |
+| slow | 3.0 | -0.58 / +0.92 / -0.33 % | 0.92 | 12.54 |
+| slow | 3.6 | -0.54 / +0.54 / -0.09 % | 0.54 | 10.97 |
+| fast | 3.0 | -0.48 / +0.83 / -0.45 % | 0.83 | 18.36 |
+| fast | 3.6 | -0.50 / +0.57 / -0.13 % | 0.57 | 16.05 |
+
+These come from `signoff sim` runs of this branch on the extracted core (mirror, delay, tcap and
+schmitt extracted, the other cells from their schematics), the runs that `make model-sweep`
+made for `runs/model-sweep`. The tt row at 3.3 V, between the fit's supplies, is from `signoff sim
+signoff/chevco.toml model --corner tt --at vdd=3.3`. `make model-sweep` (outside CI) runs the
+bench at each corner and both supply ends and then sweeps the model alone from 1.2 to 2.4 V in
+10 mV steps, one ngspice run per corner and supply. It records the frequency against Vctl and a
+table of the model's line there.
 
 The model leaves out these effects:
-- The whole VCO's first edge after release is later than the model's (0.39 against 0.10 us at
-  1.8 V, fast), because the OTA, the bias and the control node wake with it. first_ramp only
-  holds the delay bench's own start.
+- The whole VCO's first edge after release is later than the model's (0.46 against 0.06 us at
+  2.4 V, tt at 3.0 V), because the OTA, the bias and the control node wake with it. first_ramp
+  only holds the ring step's own start.
 - The duty cycle is exactly 50 % and the supply current is not modelled.
 - offset holds for the 10 uA reference, and each corner needs its own fit.
+- The supply lines are straight and fitted at the ends of the range.
 
 ## Test counter
 
@@ -224,7 +284,7 @@ These targets run outside CI and record their results under `runs/`:
 | `make crossings` | `runs/crossings`, each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make curve` | `runs/curve`, the whole VCO from Vctl = 0 V to VDD at each corner's supply (`records/curve.toml`) |
 | `make pd-entry` | `runs/pd-entry`, OUT when PD rises inside a high pulse (`records/pd_entry.toml`) |
-| `make model-sweep` | `runs/model-sweep`, the model's line from 1.2 to 2.4 V in 10 mV steps at each corner |
+| `make model-sweep` | `runs/model-sweep`, the model's line from 1.2 to 2.4 V in 10 mV steps at each corner and supply end |
 | `make record RUN=NAME` | `runs/NAME`, the tables and points of the last whole sign-off run |
 | `make plots` | the datasheet's plots in `doc/`, from `runs/full` and `runs/curve` |
 
