@@ -155,7 +155,7 @@ def test_supply_vtoi_known_slopes():
         ([3.0, 3.6], [CT_DV, np.inf]),
         ([3.0, 3.6], [-CT_DV, CT_DV]),
     ],
-    ids=["single", "duplicate", "ragged", "nan", "infinite", "zero_at_reference"],
+    ids=["single", "duplicate", "ragged", "nan", "infinite", "sign_change"],
 )
 def test_supply_line_rejects(supplies, values):
     with pytest.raises(MeasureError):
