@@ -35,6 +35,11 @@ def figure(name, value):
     return f"{name} = {value:.6g}"
 
 
+def periods_note(result):
+    return (f"last_period {result.last_period * MEGA:.6g} us  mean_period {result.mean_period * MEGA:.6g} us  "
+            f"spread {100 * result.spread:.3g} %")
+
+
 def supply(column):
     vdd = float(np.median(column))
     if vdd <= 0:
@@ -95,7 +100,8 @@ def bench_osc(args):
         rises = crossings(time, out, level / 2, "rising")
         if rises.size >= 4:
             result = oscillation(time, out, level)
-            return [figure("swing_pct", result.swing_pct), figure("f_mhz", result.frequency / MEGA)]
+            return [f"# {periods_note(result)}",
+                    figure("swing_pct", result.swing_pct), figure("f_mhz", result.frequency / MEGA)]
 
         # A ring that has stopped still has a swing, and it is measured rather than refused
         # so that a stuck OUT fails the row instead of voiding the run.
@@ -121,7 +127,7 @@ def bench_tune(args):
         line = line_fit(controls, frequency)
 
     lines = [
-        f"# vctl {control:.3f} V  f {value:.6g} MHz  duty {result.duty_pct:.4g} %"
+        f"# vctl {control:.3f} V  f {value:.6g} MHz  duty {result.duty_pct:.4g} %  {periods_note(result)}"
         for control, value, result in zip(controls, frequency, results)
     ]
     return lines + [
@@ -136,7 +142,8 @@ def bench_tune(args):
 
 def bench_mismatch(args):
     result = oscillation_file(args.dir / "mm.txt")
-    return [figure("f_mhz", result.frequency / MEGA), figure("duty_pct", result.duty_pct)]
+    return [f"# {periods_note(result)}",
+            figure("f_mhz", result.frequency / MEGA), figure("duty_pct", result.duty_pct)]
 
 
 def bench_wake(args):

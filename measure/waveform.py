@@ -6,6 +6,13 @@ from .wrdata import MeasureError
 
 MINIMUM_SWING = 0.2  # share of VDD below which mid-supply crossings are not logic edges
 
+# Settled records of the extracted core spread by at most 0.02 % over the three periods that
+# are measured, at every corner from 1.2 to 2.4 V, once the first period after power-down
+# release is left out. Records cut 10 to 14 us after release at Vctl = 1.2 V, while the V-to-I
+# loop of the first circuit still crept, spread by 1.7 to 5.4 %. The limit is the 0.2 % by
+# which a deck change may move a figure, ten times the settled spread.
+SETTLED_SPREAD = 0.002  # share of the mean period
+
 
 class Oscillation(NamedTuple):
     frequency: float  # Hz
@@ -13,6 +20,9 @@ class Oscillation(NamedTuple):
     swing_pct: float
     start: float  # first rising edge of the window, s
     stop: float  # last rising edge of the window, s
+    last_period: float  # s
+    mean_period: float  # s
+    spread: float  # longest less shortest period of the window, share of the mean
 
 
 def crossings(time, values, level, direction):
@@ -33,8 +43,12 @@ def crossings(time, values, level, direction):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def oscillation(time, out, vdd, periods=3):
-    """Frequency, duty cycle and swing over the last whole periods of OUT."""
+def oscillation(time, out, vdd, periods=3, settled=SETTLED_SPREAD):
+    """Frequency, duty cycle and swing over the last whole periods of OUT.
+
+    The periods must agree within settled (a share of their mean), or OUT is still moving
+    and the record is refused.
+    """
     if vdd <= 0:
         raise MeasureError(f"supply {vdd:.6g} V is not positive")
     time = np.asarray(time, dtype=float)
@@ -61,12 +75,25 @@ def oscillation(time, out, vdd, periods=3):
             raise MeasureError(f"no falling OUT edge between {begin:.6g} s and {end:.6g} s")
         duty.append((following[0] - begin) / (end - begin))
 
+    lengths = np.diff(rises)
+    mean = float(np.mean(lengths))
+    spread = float(np.ptp(lengths)) / mean
+    if spread > settled:
+        raise MeasureError(
+            f"the last {periods} periods spread over {100 * spread:.3g} % of their mean "
+            f"(last {lengths[-1] * 1e9:.6g} ns, mean {mean * 1e9:.6g} ns), more than the "
+            f"{100 * settled:g} % of a settled record"
+        )
+
     return Oscillation(
         frequency=periods / (stop - start),
         duty_pct=100 * float(np.mean(duty)),
         swing_pct=100 * swing / vdd,
         start=start,
         stop=stop,
+        last_period=float(lengths[-1]),
+        mean_period=mean,
+        spread=spread,
     )
 
 

@@ -22,6 +22,7 @@ from measure import (  # noqa: E402
     release_time,
     settling,
 )
+from measure.waveform import SETTLED_SPREAD  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 3.3
@@ -176,6 +177,58 @@ def test_oscillation_too_few_edges():
     time, (out,) = sample(1.2e-6, trapezoid(*square(5e6, 0.5, 3)))
     with pytest.raises(MeasureError):
         oscillation(time, out, VDD)
+
+
+def stepped(periods, start=100e-9, duty=0.5):
+    """Rises and falls of a wave with the given periods, one after another."""
+    rises = start + np.concatenate(([0.0], np.cumsum(periods)))
+    falls = rises[:-1] + duty * np.asarray(periods)
+    return list(rises), list(falls)
+
+
+def stepped_record(periods):
+    rises, falls = stepped(periods)
+    return sample(rises[-1] + 0.5 * periods[-1], trapezoid(rises, falls), points=2000)
+
+
+def test_oscillation_settled_low_end():
+    period = 1 / 0.4e6
+    time, (out,) = sample(12e-6, trapezoid(*stepped([period] * 4)), points=2000)
+    result = oscillation(time, out, VDD)
+    assert result.frequency == pytest.approx(0.4e6, rel=1e-9)
+    assert result.last_period == pytest.approx(period, rel=1e-9)
+    assert result.mean_period == pytest.approx(period, rel=1e-9)
+    assert result.spread == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("before", [1, 2])
+def test_oscillation_refuses_a_step(before):
+    # 0.3787 to 0.3976 MHz, the step of the unsettled V-to-I loop, inside the last three periods
+    periods = [1 / 0.3787e6] * (1 + before) + [1 / 0.3976e6] * (3 - before)
+    time, (out,) = stepped_record(periods)
+    with pytest.raises(MeasureError, match="spread"):
+        oscillation(time, out, VDD)
+
+
+def test_oscillation_step_before_window():
+    periods = [1 / 0.3787e6] * 2 + [1 / 0.3976e6] * 3
+    time, (out,) = stepped_record(periods)
+    assert oscillation(time, out, VDD).frequency == pytest.approx(0.3976e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, settled", [(0.9, True), (1.1, False)])
+def test_oscillation_spread_edge(sign, share, settled):
+    period = 1 / 2e6
+    periods = [period] * 3 + [period * (1 + sign * share * SETTLED_SPREAD)]
+    time, (out,) = stepped_record(periods)
+    if settled:
+        result = oscillation(time, out, VDD)
+        assert result.spread == pytest.approx(share * SETTLED_SPREAD / (1 + sign * share * SETTLED_SPREAD / 3), rel=1e-6)
+        assert result.last_period == pytest.approx(periods[-1], rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="spread"):
+            oscillation(time, out, VDD)
 
 
 def test_oscillation_noise_is_not_edges():
@@ -395,6 +448,20 @@ def test_cli_mismatch(tmp_path):
     for bench in ("mismatch_low", "mismatch_high"):
         values = figures(run(bench, tmp_path))
         assert values == pytest.approx({"f_mhz": 0.6, "duty_pct": 45.0}, rel=1e-6)
+
+
+def test_cli_mismatch_unsettled(tmp_path):
+    time, (out,) = stepped_record([1 / 0.3787e6] * 3 + [1 / 0.3976e6] * 2)
+    write_wrdata(tmp_path / "mm.txt", time, out, constant(time, VDD))
+    assert_fails(run("mismatch_low", tmp_path))
+
+
+def test_cli_mismatch_prints_periods(tmp_path):
+    time, (out,) = stepped_record([1 / 0.4e6] * 4)
+    write_wrdata(tmp_path / "mm.txt", time, out, constant(time, VDD))
+    result = run("mismatch_low", tmp_path)
+    assert figures(result)["f_mhz"] == pytest.approx(0.4, rel=1e-6)
+    assert "# last_period 2.5 us  mean_period 2.5 us  spread" in result.stdout
 
 
 def test_cli_tune(tmp_path):
