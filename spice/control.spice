@@ -1,9 +1,10 @@
 * chevco control current: bias, V-to-I and the mirrors that copy Ic into the delay stage
 
 * X is the forced node and SENSE the OTA input. vco_core ties them together, and the loop
-* bench breaks the loop between them.
+* bench breaks the loop between them. The bias sinks I0 from X, on the pass device's side of
+* the break, so the pass device carries Iv + I0 and still has gain at Vctl = Vref.
 .subckt control VCTL VREF IBIAS PD X SENSE ICH IDIS VDD VSS
-xbias IBIAS PD PDB SUM VDD VSS bias
+xbias IBIAS PD PDB SUM X VDD VSS bias
 xvtoi VCTL VREF X SENSE IBIAS SUM PD PDB VDD VSS vtoi
 xmirror SUM ICH IDIS PD PDB VDD VSS mirror
 
@@ -13,5 +14,5 @@ xmirror SUM ICH IDIS PD PDB VDD VSS mirror
 xcw_pdb PDB VSS cparasitic c=6f      ; 60 um, bias to the V-to-I and the mirror
 xcw_ibias IBIAS VSS cparasitic c=3f  ; 30 um, bias to the OTA tail
 xcw_sum SUM VSS cparasitic c=6f      ; 60 um, I0 and the Iv copy to the summing diode
-xcw_x X VSS cparasitic c=3f          ; 30 um, pass device to R and the OTA input
+xcw_x X VSS cparasitic c=7f          ; 70 um, pass device to R, the OTA input and the I0 sink
 .ends

@@ -88,7 +88,7 @@ T {PD holds MP gate at VDD} 870 -265 0 0 0.2 0.2 {}
 T {PASS DEVICE AND COPY} 760 -580 0 0 0.4 0.4 {}
 T {MP self-cascode top, unit 1 of 2, 40 uA at 0.6 V} 1970 -235 0 0 0.2 0.2 {}
 T {pass device MP, self-cascode bottom, unit 1 of 2} 1970 -375 0 0 0.2 0.2 {}
-T {Iv copy, one unit of MP, ratio 1/2} 1530 -235 0 0 0.2 0.2 {}
+T {(Iv + I0)/2 into SUM, one unit of MP, ratio 1/2} 1530 -235 0 0 0.2 0.2 {}
 T {Iv copy bottom, one unit} 1530 -375 0 0 0.2 0.2 {}
 T {MP self-cascode top, unit 2} 2480 -235 0 0 0.2 0.2 {}
 T {MP self-cascode bottom, unit 2} 2480 -375 0 0 0.2 0.2 {}
