@@ -31,10 +31,14 @@ abridge_out [window pass done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 + [a_window a_pass a_done a_c13 a_c12 a_c11 a_c10 a_c9 a_c8 a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1
 
+* DONE rises near 22.7 us at every corner, so the run ends at 23 us. XSPICE devices make ngspice
+* cut trtol from 7 to 1 for the whole run, which nearly doubled its time steps. xtrtol keeps the
+* analog part at the trtol of every other bench.
 .control
+set xtrtol=7
 save v(OUT) v(VDD) v(a_window) v(a_pass) v(a_done)
 + v(a_c13) v(a_c12) v(a_c11) v(a_c10) v(a_c9) v(a_c8) v(a_c7) v(a_c6) v(a_c5) v(a_c4) v(a_c3) v(a_c2) v(a_c1) v(a_c0)
-tran 0.2n 24u 0 0.5n
+tran 0.5n 23u 0 0.5n
 wrdata cosim.txt v(OUT) v(VDD) v(a_window) v(a_pass) v(a_done)
 + v(a_c13) v(a_c12) v(a_c11) v(a_c10) v(a_c9) v(a_c8) v(a_c7) v(a_c6) v(a_c5) v(a_c4) v(a_c3) v(a_c2) v(a_c1) v(a_c0)
 .endc

@@ -2,12 +2,36 @@
 .include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
-.param vctl=1.2 trel=0.2u
+.param vctl=1.2 trel=0.05u
 .include benches/fixture.sp
 
+* The run stops at the fifth rising OUT edge, so the three periods measured leave out the first,
+* which still carries the start-up of the bias (0.18 % short in one slow sample). That edge comes
+* near 17 us at the slow corner and after 12.5 to 15 us at the fast corner. A sample slower
+* than the 24 us bound ends with too few edges and fails.
+* The step stays at 1 ns. At 2 ns one tuning run stopped with "timestep too small", and at 3 to
+* 5 ns single periods jumped by 0.1 to 1 %.
 .control
 save v(OUT) v(VDD)
-tran 0.2n 16u 0 1n
+let threshold = @vhalf[dc]
+let bound = 24u
+stop when v(OUT) > $&threshold
+tran 1n $&bound 0 1n
+let rise = 1
+while rise < 5
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
 wrdata mm.txt v(OUT) v(VDD)
 .endc
 .end

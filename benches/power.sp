@@ -2,23 +2,74 @@
 .include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
-.param vctl=1.8 trel=0.2u
+.param vctl=1.8 trel=0.05u
 .include benches/fixture.sp
+
+* Every run waits 0.15 us after the first rising OUT edge, by which the periods have settled
+* within 0.01 %, and stops as soon as it holds the periods that are measured.
+.control
+save v(OUT) v(HALF) v(VDD) i(vvdd)
+
+* The control values live in the const plot, which every transient's plot can read.
+let threshold = @vhalf[dc]
+let bound = 2u
 
 * FIND THE 10 MHZ CONTROL VOLTAGE
 * Two short runs give the local slope, and the line through them is solved for 10 MHz.
-.control
-save v(OUT) v(HALF) v(VDD) i(vvdd)
-tran 0.2n 2u 0 0.5n
-meas tran edge_a when v(OUT)=v(HALF) rise=4
-meas tran edge_b when v(OUT)=v(HALF) rise=10
-let f1 = 6/(edge_b - edge_a)
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let settle = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&settle
+  resume
+end
+let rise = 0
+while rise < 4
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+let f1 = 3/(edge_b - edge_a)
 set f1 = "$&f1"
 alter vctl_src dc = 2.1
-tran 0.2n 2u 0 0.5n
-meas tran edge_a when v(OUT)=v(HALF) rise=4
-meas tran edge_b when v(OUT)=v(HALF) rise=10
-let f2 = 6/(edge_b - edge_a)
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let settle = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&settle
+  resume
+end
+let rise = 0
+while rise < 4
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+let f2 = 3/(edge_b - edge_a)
 set f2 = "$&f2"
 let target = 1.8 + 0.3*(10e6 - $f1)/($f2 - $f1)
 set target = "$&target"
@@ -26,7 +77,30 @@ echo "# 10 MHz at Vctl = $target V"
 alter vctl_src dc = $target
 
 * MEASURE
-tran 0.2n 3u 0 0.5n
+* Five whole periods after the wait
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let settle = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&settle
+  resume
+end
+let rise = 0
+while rise < 6
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
 let idd = -i(vvdd)
 wrdata power.txt v(OUT) v(VDD) idd
 .endc

@@ -2,30 +2,82 @@
 .include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
-.param vctl=1.5 trel=0.2u
+.param vctl=1.5 trel=0.05u
 .include benches/fixture.sp
 
-* FIND THE 5 MHZ CONTROL VOLTAGE
-* The probe runs last 4 us, because at slow and 1.5 V the tenth rising edge comes near 2.8 us.
+* Every run waits 0.15 us after the first rising OUT edge, by which the periods have settled
+* within 0.01 %, and stops at the fourth rising edge after that, near 1.5 us at the slow
+* corner. The bound only ends a ring that runs too slowly, which then fails for want of edges.
 .control
 save v(OUT) v(HALF) v(VDD)
-tran 0.2n 4u 0 0.5n
-meas tran edge_a when v(OUT)=v(HALF) rise=4
-meas tran edge_b when v(OUT)=v(HALF) rise=10
-let f1 = 6/(edge_b - edge_a)
+
+* The control values live in the const plot, which every transient's plot can read.
+let threshold = @vhalf[dc]
+let bound = 4u
+
+* FIND THE 5 MHZ CONTROL VOLTAGE
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let settle = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&settle
+  resume
+end
+let rise = 0
+while rise < 4
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+let f1 = 3/(edge_b - edge_a)
 set f1 = "$&f1"
 alter vctl_src dc = 1.7
-tran 0.2n 4u 0 0.5n
-meas tran edge_a when v(OUT)=v(HALF) rise=4
-meas tran edge_b when v(OUT)=v(HALF) rise=10
-let f2 = 6/(edge_b - edge_a)
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let settle = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&settle
+  resume
+end
+let rise = 0
+while rise < 4
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+let f2 = 3/(edge_b - edge_a)
 set f2 = "$&f2"
 let target = 1.5 + 0.2*(5e6 - $f1)/($f2 - $f1)
 set target = "$&target"
 echo "# 5 MHz at Vctl = $target V"
 
 * STEP THE SUPPLY
-* The step goes up from the corner's supply, or down where that is already 3.6 V.
+* The step goes up from the corner's supply, or down where that is already 3.6 V. The
+* threshold follows the stepped supply.
 let nominal = v(VDD)[0]
 let stepped = nominal + 0.1
 if nominal > 3.55
@@ -36,7 +88,31 @@ set stepped = "$&stepped"
 foreach supply $nominal $stepped
   alter vctl_src dc = $target
   alter vvdd dc = $supply
-  tran 0.2n 3u 0 0.5n
+  setplot const
+  let threshold = $supply/2
+  stop when v(OUT) > $&threshold
+  tran 0.5n $&bound 0 0.5n
+  if time[length(time) - 1] < bound
+    let settle = time[length(time) - 1] + 0.15u
+    delete all
+    stop when time > $&settle
+    resume
+  end
+  let rise = 0
+  while rise < 4
+    delete all
+    stop when v(OUT) < $&threshold
+    if time[length(time) - 1] < bound
+      resume
+    end
+    delete all
+    stop when v(OUT) > $&threshold
+    if time[length(time) - 1] < bound
+      resume
+    end
+    let rise = rise + 1
+  end
+  delete all
   wrdata push_{$supply}.txt v(OUT) v(VDD)
 end
 .endc

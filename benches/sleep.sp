@@ -6,9 +6,10 @@
 .include benches/fixture.sp
 
 * Taken from a transient, because a failed operating point would fall back to one silently.
+* Nothing moves with PD high, so 0.2 us in 10 ns steps is enough.
 .control
 save v(OUT) i(vvdd)
-tran 1n 2u
+tran 10n 0.2u 0 10n
 let idd = -i(vvdd)
 wrdata sleep.txt idd
 .endc

@@ -2,23 +2,71 @@
 .include spice/control.spice
 .include spice/vco_core.spice
 .include spice/chevco.spice
-.param vctl=1.2 trel=0.2u
+.param vctl=1.2 trel=0.05u
 .include benches/fixture.sp
 
-* The 1.2 V point runs 16 us, so that even the slow corner gives three whole periods
-* after the first trip. The 1.35 V point, near 2 MHz at slow, runs 4 us, and the points from
-* 1.5 V on (4 MHz and up) run 2.5 us, which still leaves several periods after the control
-* loop has settled.
+* Each run stops as soon as it holds the three periods that are measured. At 1.2 V these follow
+* the first period, which still carries the start-up of the bias, and the fifth rising OUT
+* edge comes near 17 us at the slow corner with 3.6 V. From 1.35 V up they follow a 0.15 us wait
+* after the first edge, by which the periods have settled within 0.01 % at every corner. The
+* bounds only end a ring that runs too slowly, which then fails for want of edges.
+* The 1.2 V point keeps steps of up to 1 ns. At 2 ns one run stopped with "timestep too small",
+* and at 5 ns single periods jumped by 0.4 %. The other points keep 0.5 ns, because 1 ns moved
+* their frequencies by up to 0.03 % and the linearity by about 1 %.
 .control
 save v(OUT) v(VDD)
-tran 0.2n 16u 0 1n
+
+* The control values live in the const plot, which every transient's plot can read.
+let threshold = @vhalf[dc]
+let low_bound = 24u
+let bound = 4u
+
+* 1.2 V
+stop when v(OUT) > $&threshold
+tran 1n $&low_bound 0 1n
+let rise = 1
+while rise < 5
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < low_bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < low_bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
 wrdata tune_1.200.txt v(OUT) v(VDD)
-alter vctl_src dc = 1.350
-tran 0.2n 4u 0 0.5n
-wrdata tune_1.350.txt v(OUT) v(VDD)
-foreach point 1.500 1.650 1.800 1.950 2.100 2.250 2.400
+
+* 1.35 TO 2.4 V
+foreach point 1.350 1.500 1.650 1.800 1.950 2.100 2.250 2.400
   alter vctl_src dc = $point
-  tran 0.2n 2.5u 0 0.5n
+  stop when v(OUT) > $&threshold
+  tran 0.5n $&bound 0 0.5n
+  if time[length(time) - 1] < bound
+    let settle = time[length(time) - 1] + 0.15u
+    delete all
+    stop when time > $&settle
+    resume
+  end
+  let rise = 0
+  while rise < 4
+    delete all
+    stop when v(OUT) < $&threshold
+    if time[length(time) - 1] < bound
+      resume
+    end
+    delete all
+    stop when v(OUT) > $&threshold
+    if time[length(time) - 1] < bound
+      resume
+    end
+    let rise = rise + 1
+  end
+  delete all
   wrdata tune_{$point}.txt v(OUT) v(VDD)
 end
 .endc
