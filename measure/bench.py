@@ -172,7 +172,8 @@ def bench_power(args):
     time, out, vdd, idd = read_transient(path, 3)
     with about(path):
         vdd = supply(vdd)
-        frequency = oscillation(time, out, vdd, periods=5).frequency / MEGA
+        result = oscillation(time, out, vdd, periods=5)
+        frequency = result.frequency / MEGA
         current = positive(average_current(time, out, idd, vdd, periods=5), "mean supply current")
         if args.target_mhz is not None:
             error = 100 * abs(frequency - args.target_mhz) / args.target_mhz
@@ -181,7 +182,7 @@ def bench_power(args):
                     f"OUT runs at {frequency:.6g} MHz, {error:.3g} % from the {args.target_mhz:g} MHz target "
                     f"(tolerance {args.tolerance_pct:g} %)"
                 )
-    return [figure("idd_ua", current * MEGA), figure("f_mhz", frequency)]
+    return [f"# {periods_note(result)}", figure("idd_ua", current * MEGA), figure("f_mhz", frequency)]
 
 
 def bench_loop(args):
@@ -219,14 +220,16 @@ def bench_push(args):
     if not np.allclose(np.diff(supplies), PUSH_STEP, rtol=0, atol=SAME_VOLTAGE):
         raise MeasureError(f"{args.dir}: supplies are not in {PUSH_STEP:g} V steps")
 
-    frequency = []
+    frequency, lines = [], []
     for value, path in points:
         time, out, vdd = read_transient(path, 2)
         with about(path):
             vdd = supply(vdd)
             if abs(vdd - value) > 0.01 * value:
                 raise MeasureError(f"supply column reads {vdd:.4g} V, the file name says {value:g} V")
-            frequency.append(oscillation(time, out, vdd).frequency / MEGA)
+            result = oscillation(time, out, vdd)
+        frequency.append(result.frequency / MEGA)
+        lines.append(f"# vdd {value:.3f} V  f {frequency[-1]:.6g} MHz  {periods_note(result)}")
     frequency = np.array(frequency)
 
     wanted = supplies[0] if args.nominal is None else args.nominal
@@ -236,7 +239,7 @@ def bench_push(args):
     f_nominal = frequency[list(supplies).index(nominal[0])]
 
     slope = np.abs(np.diff(frequency)) / np.diff(supplies)
-    return [
+    return lines + [
         figure("pushing_pct_per_v", 100 * slope.max() / f_nominal),
         figure("f_nominal_mhz", f_nominal),
     ]

@@ -6,11 +6,11 @@ from .wrdata import MeasureError
 
 MINIMUM_SWING = 0.2  # share of VDD below which mid-supply crossings are not logic edges
 
-# Settled records of the extracted core spread by at most 0.02 % over the three periods that
-# are measured, at every corner from 1.2 to 2.4 V, once the first period after power-down
-# release is left out. Records cut 10 to 14 us after release at Vctl = 1.2 V, while the V-to-I
-# loop of the first circuit still crept, spread by 1.7 to 5.4 %. The limit is the 0.2 % by
-# which a deck change may move a figure, ten times the settled spread.
+# Settled records of the extracted core spread by at most 0.05 % over the periods that are
+# measured, in every run of a whole sign-off, once the first period after power-down release is
+# left out. Records cut 10 to 14 us after release at Vctl = 1.2 V, while the V-to-I loop of the
+# first circuit still crept, spread by 1.7 to 5.4 %. The limit is the 0.2 % by which a deck
+# change may move a figure, four times the settled spread.
 SETTLED_SPREAD = 0.002  # share of the mean period
 
 
