@@ -258,3 +258,23 @@ reaches it, and the solver accepts the turned branch.
 
 *Fix.* The model bounds its time step as the phase nears the end it is heading for, which keeps
 each turn within 1e-5 of a half period.
+
+Slow settling at Vctl = Vref
+----------------------------
+
+On the extracted core the frequency at Vctl = 1.2 V kept moving long after power-down release.
+In 48 us runs at 3.0 V, X crept from 1.2000 to 1.2012 V until 12 us after release at the slow
+corner and 8 us at the typical one, and the periods ran 4.7 % (slow) and 5.9 % (typical) long
+until then. The tuning and mismatch benches took f(1.2 V) from the last three periods of a 16 us
+run, which mixed periods from both sides of the step.
+
+*Cause.* At Vctl = Vref the pass device carries no current, so the loop has no gain and the OTA
+output creeps on its own offset current until X has taken up the offset.
+
+*Fix.* The bias block has a second I0 string that sinks I0 from X, and both strings are six
+units in series (I0 = 10 uA / 48). The pass device carries Iv + I0, its half copy gives
+(Iv + I0)/2 into SUM beside the I0 sourced there, and Ic = 3 I0 + Iv is the line it was. X now
+comes within 0.1 mV of its final value 2.9 to 3.4 us after release, and the first period is
+within 0.06 % of the settled one at every corner (0.18 % in one slow mismatch sample). The
+frequency benches refuse periods that spread by more than 0.2 %, and the 1.2 V runs stop at
+the fifth rising edge, so the first period is left out.

@@ -5,25 +5,28 @@ chevco is a current-starved ring VCO hard macro in IHP SG13G2, built on sg13_hv 
 switched-capacitor converter from below 0.8 MHz at Vctl = 1.2 V to above 12 MHz at 2.4 V, and
 its selling point is a straight tuning line.
 
-A base current of about 0.31 uA (I0, mirrored from the 10 uA reference on IBIAS through equal
-units, eight in parallel against four in series) is added to half of Iv = (Vctl - Vref)/R, which
-an OTA forces across a 35 kOhm rppd resistor to the 1.2 V VREF pin. Self-cascode mirrors copy
-the sum, at twice its value, into a charge and a discharge source that run all the time. The
+An OTA forces Vctl onto the node X, across a 35 kOhm rppd resistor to the 1.2 V VREF pin, so the
+PMOS pass device carries Iv = (Vctl - Vref)/R. The bias block mirrors the 10 uA reference on IBIAS
+through equal units, eight in parallel against six in series, into two base currents of about
+0.21 uA (I0). One is sunk from X, so the pass device carries Iv + I0 and the loop keeps its gain
+at Vctl = Vref. The other is sourced into the summing node SUM beside a half copy of the pass
+device, so SUM takes 1.5 I0 + Iv/2. Self-cascode mirrors copy it, at twice its value, into a
+charge and a discharge source that run all the time (Ic = 3 I0 + Iv). The
 delay stage steers each current either onto a 0.44 pF cap_cmim (Ct, tc) or into a dump diode, so
 the source drains hardly move at switch-on and the triangle between the thresholds of a
 six-transistor Schmitt trigger is set by Ct. An inverter chain closes the ring and buffers OUT.
 The gain is K = 1/(2 R Ct dV), where dV is the Schmitt hysteresis.
 
 ```
- IBIAS 10u -> [bias] --I0--------------------------+
-                 |                                 v
- VCTL -> [vtoi: OTA, pass device, R to VREF] -Iv/2-> SUM -> [mirror] --ICH, IDIS--> [delay] --tc--> [schmitt] -> [chain] -> OUT
- VREF <---'                                                                           ^   |                          |
-                                                                        [tcap] Ct ----+   +--------- fb <------------+
- PD ---> every block (sources off, tc to VSS, OUT low)                                                       OUT -> [lshift] -> LCLK (VDDL)
-                                                                                                                                 |
-                                                                 TEST, TCLK, WIN, LO, HI -> [counter, VDDL] <--------------------+
-                                                                                                  -> PASS, DONE, COUNT
+ IBIAS 10u -> [bias] --I0-----------------------------------+
+                 | I0 sunk from X                           v
+ VCTL -> [vtoi: OTA, pass device, R to VREF] -(Iv + I0)/2-> SUM -> [mirror] --ICH, IDIS--> [delay] --tc--> [schmitt] -> [chain] -> OUT
+ VREF <---'                                                                                  ^   |                          |
+                                                                               [tcap] Ct ----+   +--------- fb <------------+
+ PD ---> every block (sources off, tc to VSS, OUT low)                                                              OUT -> [lshift] -> LCLK (VDDL)
+                                                                                                                                        |
+                                                                        TEST, TCLK, WIN, LO, HI -> [counter, VDDL] <--------------------+
+                                                                                                         -> PASS, DONE, COUNT
 ```
 
 A frequency counter on VDDL (`rtl/counter.sv`) lets a production tester check the part, and a
@@ -96,7 +99,7 @@ which keeps the turns within 1e-5 of a half period.
 | parameter | unit | meaning | from |
 |---|---|---|---|
 | gain | A/V | Ic per volt of Vctl - Vref | V-to-I step |
-| offset | A | Ic at Vctl = Vref (2 I0 with the 10 uA reference) | V-to-I step |
+| offset | A | Ic at Vctl = Vref (3 I0 with the 10 uA reference) | V-to-I step |
 | ct_dv | C | Ct times the hysteresis, with the charge lost at each ramp start | delay step |
 | td | s | delay of the switches, Schmitt trigger and chain in each half period | delay step |
 | first_ramp | | first ramp after PD release, in regular ramps | delay step |
