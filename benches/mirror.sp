@@ -5,7 +5,7 @@ vpd PD 0 0
 vpdb PDB 0 {vdd}
 
 * INPUT
-* The half current Ic/2 at the low end (I0 alone) and near the top of the tuning range
+* The half current Ic/2 at the low end (1.5 I0 at Vctl = Vref) and near the top of the tuning range
 .param high=0
 iin 0 SUM dc {high ? 18u : 0.35u}
 

@@ -9,8 +9,8 @@
 * which still carries the start-up of the bias (0.18 % short in one slow sample). That edge comes
 * near 17 us at the slow corner and after 12.5 to 15 us at the fast corner. A sample slower
 * than the 24 us bound ends with too few edges and fails.
-* The step stays at 1 ns. At 2 ns one tuning run stopped with "timestep too small", and at 3 to
-* 5 ns single periods jumped by 0.1 to 1 %.
+* The step stays at 1 ns. At 2 ns one tuning run stopped with "timestep too small", at 3 ns one
+* sample did, and at 5 ns single periods jumped by 0.4 %.
 .control
 save v(OUT) v(VDD)
 let threshold = @vhalf[dc]

@@ -12,7 +12,7 @@
 * bounds only end a ring that runs too slowly, which then fails for want of edges.
 * The 1.2 V point keeps steps of up to 1 ns. At 2 ns one run stopped with "timestep too small",
 * and at 5 ns single periods jumped by 0.4 %. The other points keep 0.5 ns, because 1 ns moved
-* their frequencies by up to 0.03 % and the linearity by about 1 %.
+* their frequencies by up to 0.03 % and the linearity by 0.3 %.
 .control
 save v(OUT) v(VDD)
 

@@ -287,7 +287,7 @@ def bench_curve(args):
         )
 
     # A fold is a drop of frequency from one point to the next. Below Vref every point runs on
-    # I0 alone, and the same frequency measured twice can differ by far less than this.
+    # the base current alone, and the same frequency measured twice differs by far less.
     drops = -np.diff(frequency)
     folds = drops[drops > FOLD_RESOLUTION * np.asarray(frequency[:-1])]
     return lines + [
