@@ -336,6 +336,11 @@ broken between X and SENSE and the new sink on the X side:
 The loop now reaches unity gain at every control voltage, and the loop row requires it at 1.2,
 1.35, 1.8 and 2.4 V.
 
+Below Vctl = Vref - I0 R (about 1.193 V) the pass device is off and the sink holds X, so Ic falls
+to 2 I0 and the VREF pin sources I0 into R. The curve bench (``signoff sim records/curve.toml
+curve --corner slow`` on this branch, extracted core) gives 0.254 MHz at 0 and 0.6 V, 0.392 MHz
+at 1.2 V, no fold up to VDD, and 0.21 uA out of VREF below Vref.
+
 Settled-period check
 --------------------
 
