@@ -35,6 +35,11 @@ def figure(name, value):
     return f"{name} = {value:.6g}"
 
 
+def periods_note(result):
+    return (f"last_period {result.last_period * MEGA:.6g} us  mean_period {result.mean_period * MEGA:.6g} us  "
+            f"spread {100 * result.spread:.3g} %")
+
+
 def supply(column):
     vdd = float(np.median(column))
     if vdd <= 0:
@@ -95,7 +100,8 @@ def bench_osc(args):
         rises = crossings(time, out, level / 2, "rising")
         if rises.size >= 4:
             result = oscillation(time, out, level)
-            return [figure("swing_pct", result.swing_pct), figure("f_mhz", result.frequency / MEGA)]
+            return [f"# {periods_note(result)}",
+                    figure("swing_pct", result.swing_pct), figure("f_mhz", result.frequency / MEGA)]
 
         # A ring that has stopped still has a swing, and it is measured rather than refused
         # so that a stuck OUT fails the row instead of voiding the run.
@@ -121,7 +127,7 @@ def bench_tune(args):
         line = line_fit(controls, frequency)
 
     lines = [
-        f"# vctl {control:.3f} V  f {value:.6g} MHz  duty {result.duty_pct:.4g} %"
+        f"# vctl {control:.3f} V  f {value:.6g} MHz  duty {result.duty_pct:.4g} %  {periods_note(result)}"
         for control, value, result in zip(controls, frequency, results)
     ]
     return lines + [
@@ -136,7 +142,8 @@ def bench_tune(args):
 
 def bench_mismatch(args):
     result = oscillation_file(args.dir / "mm.txt")
-    return [figure("f_mhz", result.frequency / MEGA), figure("duty_pct", result.duty_pct)]
+    return [f"# {periods_note(result)}",
+            figure("f_mhz", result.frequency / MEGA), figure("duty_pct", result.duty_pct)]
 
 
 def bench_wake(args):
@@ -165,7 +172,8 @@ def bench_power(args):
     time, out, vdd, idd = read_transient(path, 3)
     with about(path):
         vdd = supply(vdd)
-        frequency = oscillation(time, out, vdd, periods=5).frequency / MEGA
+        result = oscillation(time, out, vdd, periods=5)
+        frequency = result.frequency / MEGA
         current = positive(average_current(time, out, idd, vdd, periods=5), "mean supply current")
         if args.target_mhz is not None:
             error = 100 * abs(frequency - args.target_mhz) / args.target_mhz
@@ -174,7 +182,7 @@ def bench_power(args):
                     f"OUT runs at {frequency:.6g} MHz, {error:.3g} % from the {args.target_mhz:g} MHz target "
                     f"(tolerance {args.tolerance_pct:g} %)"
                 )
-    return [figure("idd_ua", current * MEGA), figure("f_mhz", frequency)]
+    return [f"# {periods_note(result)}", figure("idd_ua", current * MEGA), figure("f_mhz", frequency)]
 
 
 def bench_loop(args):
@@ -212,14 +220,16 @@ def bench_push(args):
     if not np.allclose(np.diff(supplies), PUSH_STEP, rtol=0, atol=SAME_VOLTAGE):
         raise MeasureError(f"{args.dir}: supplies are not in {PUSH_STEP:g} V steps")
 
-    frequency = []
+    frequency, lines = [], []
     for value, path in points:
         time, out, vdd = read_transient(path, 2)
         with about(path):
             vdd = supply(vdd)
             if abs(vdd - value) > 0.01 * value:
                 raise MeasureError(f"supply column reads {vdd:.4g} V, the file name says {value:g} V")
-            frequency.append(oscillation(time, out, vdd).frequency / MEGA)
+            result = oscillation(time, out, vdd)
+        frequency.append(result.frequency / MEGA)
+        lines.append(f"# vdd {value:.3f} V  f {frequency[-1]:.6g} MHz  {periods_note(result)}")
     frequency = np.array(frequency)
 
     wanted = supplies[0] if args.nominal is None else args.nominal
@@ -229,7 +239,7 @@ def bench_push(args):
     f_nominal = frequency[list(supplies).index(nominal[0])]
 
     slope = np.abs(np.diff(frequency)) / np.diff(supplies)
-    return [
+    return lines + [
         figure("pushing_pct_per_v", 100 * slope.max() / f_nominal),
         figure("f_nominal_mhz", f_nominal),
     ]
@@ -277,7 +287,7 @@ def bench_curve(args):
         )
 
     # A fold is a drop of frequency from one point to the next. Below Vref every point runs on
-    # I0 alone, and the same frequency measured twice can differ by far less than this.
+    # the base current alone, and the same frequency measured twice differs by far less.
     drops = -np.diff(frequency)
     folds = drops[drops > FOLD_RESOLUTION * np.asarray(frequency[:-1])]
     return lines + [
