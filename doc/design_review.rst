@@ -404,3 +404,8 @@ range), its low end under OTA offset (about 0.62 MHz at worst by hand) and its l
 (MP's gm times R near 0.2 at I0), in OUT and the level shifter in power-down, in the supply
 current (the example rail and trigger drew 5 to 18 uA on average against about 20 uA for the
 trigger on VDD at 3.3 V), and in the level shifter's duty distortion.
+
+Change A of this plan is built, and the loop bench now holds the V-to-I phase margin at 1.2 V as
+well. Change B was built with the fixes above and met its rows, but it is not in the product yet
+(design failures, "Schmitt trigger on a regulated rail kept out of the product"), so the rail
+rows named in the last column do not run yet.

@@ -278,3 +278,42 @@ comes within 0.1 mV of its final value 2.9 to 3.4 us after release, and the firs
 within 0.06 % of the settled one at every corner (0.18 % in one slow mismatch sample). The
 frequency benches refuse periods that spread by more than 0.2 %, and the 1.2 V runs stop at
 the fifth rising edge, so the first period is left out.
+
+Schmitt trigger on a regulated rail kept out of the product
+-----------------------------------------------------------
+
+We built the Schmitt trigger on a rail VS regulated to twice the voltage at the VREF pin, as the
+plan note "Plan: thresholds referred to VREF" describes, and it met its figures. It is not in
+the product yet, because it makes the sign-off too expensive to run in CI.
+
+The rail, as built:
+
+* NMOS-input OTA (12/3 um pair, 4/3 um PMOS mirror, 15 uA tail from IBIAS), with PMOS
+  followers (4/1 um, 1.25 uA) that lift both inputs by one Vsg, so the loop runs from release.
+* Lead-lag of 315 kOhm rppd and 3 pF cap_cmim on the OTA output, a PMOS follower (4/0.45 um,
+  5 uA) into the gate of a 40/0.45 um PMOS pass device.
+* Divider of two rppd 0.5 x 1150 um (2 uA) with 0.2 pF across the upper one, a 2.5 uA sink
+  and 320 pF of cap_cmim (about 460 x 460 um) on VS, and a soft start of 292 kOhm and 1 pF
+  from VREF.
+* The trigger kept its devices, with the feedback NMOS's drain moved to VDD, a
+  non-inverting VS-to-VDD level shifter followed it, and Ct grew to 19.5 x 19.5 um.
+
+With the trigger and Ct extracted and every other block on its schematic, `signoff sim` runs of
+that design gave a gain of 11.43 (slow, 3.6 V) to 17.55 MHz/V (fast, -40 C, 3.0 V), a spread of
+1.54, linearity at most 3.63 % (fast, 3.0 V), pushing of 1.99 to 2.09 %/V at 5 MHz, a rail error
+of at most 0.74 % of the hysteresis, a rail phase margin of at least 61.4 deg and 124.9 uA at
+10 MHz (tt). Every locked row held at the corners run, with 5 mismatch seeds a corner.
+
+*Cause.* Two things raise the cost of every whole-VCO run. VS settles within 0.05 % only 3.5 us
+after release (0.65 us time constant at slow, set by the loop around 320 pF and the lead-lag),
+so no period can be measured before then. Each time step also costs more: with the rail in,
+a mismatch_low sample took 55 CPU-s against 15.9, a tune run that waited for VS about 290 against 72, and a
+mismatch_high sample 40 even with VCTL held at 1.2 V while VS settles. Summed over the benches,
+a whole sign-off came to roughly 300 CPU-minutes against the 150 that CI may spend.
+
+*Fix, not yet done.* The rail must settle within a few hundred ns and cost little per step
+before it can enter the product: a loop without the slow lead-lag doublet, less decoupling
+with a lower output impedance to keep the error within 1 %, and a look at which rail node sets
+the simulator's step. Until then the plain threshold stays the product, and pushing (28 %/V)
+and the gain at the ff, -40 C, 3.0 V crossing (19.43 MHz/V) are as recorded.
+

@@ -118,3 +118,12 @@ The review of this plan (design review, findings 30 to 36) changed it in these p
 The model gains a supply term: the hysteresis and the loop delay are fitted as straight lines in
 VDD from the delay-stage bench at 3.0 and 3.6 V, so one parameter set per process corner holds
 at both supply ends.
+
+Status
+------
+
+Change A is built and in the product. Change B was built and met its figures, but it is kept out
+of the product for now, because the rail's slow settling and its cost per time step would take
+the sign-off to roughly twice the CPU time that CI may spend. The design failures note
+"Schmitt trigger on a regulated rail kept out of the product" gives the rail as built, its
+figures and what must change first.
