@@ -9,8 +9,8 @@ the 150 CPU-minutes set for it.
 
 Every figure below comes from the extracted core: mirror, delay, tcap and schmitt from their
 Magic extraction, bias, vtoi, chain and lshift from their schematics with estimated wire loads.
-"Before" is commit 8e2d93a (the circuit and decks this branch started from), "after" is
-this branch with Change A. Both were run with ``signoff sim -j 1``, three calls at a time on a
+"Before" is commit 8e2d93a (the circuit and decks before this work), "after" is
+commit 54c6c68, with Change A. Both were run with ``signoff sim -j 1``, three calls at a time on a
 shared eight-core machine, and CPU time is user plus system of the whole process tree, less the
 2.6 s that each call spends on netlisting and extraction. The same run timed under another load
 moved by 10 to 20 %.
@@ -188,11 +188,12 @@ not timed here.
      - 122
      - 87
 
-A whole ``signoff run -j 3 signoff/chevco.toml`` of this branch, faults included, took
+A whole ``signoff run -j 3 signoff/chevco.toml`` of commit 54c6c68, faults included, took
 108 CPU-minutes (40 minutes on three cores) and ended SIGNOFF PASS with every row met. Taking
 the 41 CPU-minutes that it spent outside the benches above as unchanged, the same run before
 would have taken about 143, and the whole of ``.ci/run`` falls from 177 to about 142
-CPU-minutes.
+CPU-minutes. The clean-clone ``.ci/run`` recorded in ``runs/full``, with the supply-aware model
+bench, printed 110.8 CPU-minutes and 1129 s on 8 cores.
 
 Change A
 --------
@@ -288,7 +289,7 @@ f(1.2 V) in 30 fixed-seed mismatch runs (mismatch_low), lowest to highest of eac
 
    * - Corner
      - Before (runs/full, commit 96b70c0)
-     - After (whole run of this branch)
+     - After (whole run of commit 54c6c68)
    * - tt
      - 0.350 to 0.495 MHz
      - 0.338 to 0.483 MHz
@@ -338,7 +339,7 @@ The loop now reaches unity gain at every control voltage, and the loop row requi
 
 Below Vctl = Vref - I0 R (about 1.193 V) the pass device is off and the sink holds X, so Ic falls
 to 2 I0 and the VREF pin sources I0 into R. The curve bench (``signoff sim records/curve.toml
-curve --corner slow`` on this branch, extracted core) gives 0.254 MHz at 0 and 0.6 V, 0.392 MHz
+curve --corner slow`` on commit 54c6c68, extracted core) gives 0.254 MHz at 0 and 0.6 V, 0.392 MHz
 at 1.2 V, no fold up to VDD, and 0.21 uA out of VREF below Vref.
 
 Settled-period check
@@ -347,7 +348,7 @@ Settled-period check
 Every frequency, duty and swing figure is taken from the last whole periods of OUT, and
 ``measure/waveform.py`` refuses a record whose measured periods spread by more than 0.2 % of
 their mean. Each bench prints the last period, the mean and the spread beside its figures.
-In the whole run of this branch no record spread by more than 0.05 % (0.013 % in the 120
+In the whole run of commit 54c6c68 no record spread by more than 0.05 % (0.013 % in the 120
 mismatch_low runs), and the old 1.2 V records cut before the loop settled spread by 1.7 to
 5.4 %, so the limit catches the 5 % step with room on both sides. The limit is also the 0.2 %
 by which a deck may move a figure.

@@ -64,24 +64,24 @@ otherwise. Signoff writes "schematic" in its netlist column because four blocks 
 figure                                      limit                 worst                where                        source
 ==========================================  ====================  ===================  ===========================  ==========================
 OUT swing at Vctl = 1.8 V                   at least 90 % of VDD  101.7 %              fast                         extracted core
-frequency at Vctl = 1.2 V                   at most 0.8 MHz       0.520 MHz            fast, 3.0 V                  extracted core
+frequency at Vctl = 1.2 V                   at most 0.8 MHz       0.511 MHz            fast, 3.0 V                  extracted core
 frequency at Vctl = 2.4 V                   at least 12 MHz       13.71 MHz            slow, 3.6 V                  extracted core
 gain (least-squares slope)                  10 to 20 MHz/V        11.12 to 18.82       slow 3.6 V, fast 3.0 V       extracted core
-linearity, share of the span                at most 4 %           2.75 %               fast, 3.0 V                  extracted core
-duty at 1.2 V                               40 to 60 %            51.2 to 51.8 %       slow 3.0 V, fast 3.6 V       extracted core
+linearity, share of the span                at most 4 %           2.77 %               fast, 3.0 V                  extracted core
+duty at 1.2 V                               40 to 60 %            51.0 to 51.8 %       slow 3.0 V, fast 3.6 V       extracted core
 duty at 2.4 V                               40 to 60 %            50.6 to 50.8 %       slow 3.0 V, fast 3.6 V       extracted core
-f at 1.2 V, 30 seeds a corner               at most 0.8 MHz       0.520 MHz            fast, seed 25                extracted core
-f at 1.2 V, 30 seeds, fast at 3.0 V         at most 0.8 MHz       0.625 MHz            fast 3.0 V, seed 25          extracted core
-duty at 1.2 V, 30 seeds a corner            40 to 60 %            46.4 to 53.8 %       slow seed 1, fast seed 24    extracted core
-duty at 1.2 V, 30 seeds, fast at 3.0 V      40 to 60 %            47.9 to 53.5 %       fast 3.0 V                   extracted core
-duty at 2.4 V, 30 seeds a corner            40 to 60 %            49.5 to 51.3 %       slow seed 1, fast seed 24    extracted core
-first edge after PD release, 1.8 V          at most 1 us          0.570 us             slow                         extracted core
+f at 1.2 V, 30 seeds a corner               at most 0.8 MHz       0.510 MHz            fast, seed 9                 extracted core
+f at 1.2 V, 30 seeds, fast at 3.0 V         at most 0.8 MHz       0.615 MHz            fast 3.0 V, seed 9           extracted core
+duty at 1.2 V, 30 seeds a corner            40 to 60 %            47.1 to 53.4 %       slow seed 8, fast seed 22    extracted core
+duty at 1.2 V, 30 seeds, fast at 3.0 V      40 to 60 %            48.6 to 53.0 %       fast 3.0 V                   extracted core
+duty at 2.4 V, 30 seeds a corner            40 to 60 %            49.6 to 51.2 %       slow seed 8, fast seed 30    extracted core
+first edge after PD release, 1.8 V          at most 1 us          0.586 us             slow                         extracted core
 frequency error 5 us after release          at most 2 %           0.014 %              slow                         extracted core
-supply current at 10 MHz, 3.3 V, 27 C       at most 140 uA        116.2 uA             tt                           extracted core
-V-to-I loop phase margin                    at least 55 deg       71.2 deg             fast                         extracted core
-model against transistors                   at most 3 %           0.90 %               slow                         model against extracted core
-model gain, 1.35 to 2.4 V                   10 to 20 MHz/V        12.54 to 16.05       slow, fast                   model
-counter against OUT edges, 16 cycles        at most 1 count       0 counts             every corner                 extracted core and RTL
+supply current at 10 MHz, 3.3 V, 27 C       at most 140 uA        116.3 uA             tt                           extracted core
+V-to-I loop phase margin, 1.2 to 2.4 V      at least 55 deg       70.6 deg             fast                         extracted core
+model against transistors, 3.0 and 3.6 V    at most 3 %           0.92 %               slow, 3.0 V                  model against extracted core
+model gain, 1.35 to 2.4 V                   10 to 20 MHz/V        12.55 to 16.07       slow, fast                   model
+counter against OUT edges, 16 cycles        at most 1 count       1 count              slow (0 at tt and fast)      extracted core and RTL
 logic bench failures                        0                     0                                                 model and RTL
 outputs unknown after reset                 0                     0                                                 RTL (Icarus)
 counter routing and DRC violations          0                     0                                                 routed counter
@@ -96,27 +96,35 @@ The gain at each corner and supply end, from the same run:
 ======  ======  ============  ==============  ==============  ==========
 corner  VDD     K (MHz/V)     f(1.2 V) (MHz)  f(2.4 V) (MHz)  linearity
 ======  ======  ============  ==============  ==============  ==========
-tt      3.0 V   15.59         0.449           19.25           2.41 %
-tt      3.6 V   13.51         0.369           16.64           1.87 %
-slow    3.0 V   12.79         0.384           15.81           2.13 %
-slow    3.6 V   11.12         0.316           13.71           1.72 %
-fast    3.0 V   18.82         0.520           23.24           2.75 %
-fast    3.6 V   16.33         0.433           20.11           2.17 %
+tt      3.0 V   15.59         0.445           19.25           2.42 %
+tt      3.6 V   13.51         0.368           16.64           1.86 %
+slow    3.0 V   12.79         0.392           15.81           2.09 %
+slow    3.6 V   11.12         0.324           13.71           1.68 %
+fast    3.0 V   18.82         0.511           23.24           2.77 %
+fast    3.6 V   16.34         0.424           20.11           2.19 %
+ff -40  3.0 V   19.43         --              23.91           2.19 %
 ======  ======  ============  ==============  ==============  ==========
 
 Tuning
 ------
 
 The tuning lines are straight from 1.2 to 2.4 V at every corner and supply end (largest
-deviation from the least-squares line at most 2.75 % of the span). The gain is lowest at slow
-with 3.6 V and highest at fast with 3.0 V, because the Schmitt hysteresis follows VDD.
+deviation from the least-squares line at most 2.77 % of the span). The gain is lowest at slow
+with 3.6 V and highest at fast with 3.0 V, because the Schmitt hysteresis follows VDD. The
+highest gain of the whole operating range, 19.43 MHz/V, is at the fast process made cold
+(ff, -40 C, 3.0 V, bcs passives), 2.9 % inside the limit, and its own rows hold it there. The
+last row of the gain table is that crossing, whose f(1.2 V) is not judged.
 
 .. image:: tuning.png
 
 .. image:: duty.png
 
-Below Vref the V-to-I stage carries no current and the VCO runs on the base current alone, near
-0.4 MHz, so the curve is flat from 0 V to 1.2 V and never stops. Above the judged line it rises
+The pass device carries Iv plus one base current I0, so the V-to-I loop keeps its gain at
+Vctl = Vref and f(1.2 V) settles within about 3 us of release. Below Vref - I0 R (about
+1.193 V) the pass device turns off, the sink holds the forced node there, and the VCO runs on
+2 I0 alone, about two thirds of f(1.2 V) (0.254 MHz at slow), so it never stops. The curve plot
+below was recorded before the pass device carried I0 (``runs/curve``), when the low end was
+flat at f(1.2 V) from 0 V up, and has not been recorded again. Above the judged line it rises
 until the V-to-I stage runs out of headroom. At the top of the curve the slope first steps up
 to about twice its value for one 0.15 V step (near 2.9 V at tt, 2.7 V at slow and 3.2 V at
 fast), and then the curve flattens, at 30.9 MHz at tt, 24.4 MHz at slow and 37.4 MHz at fast
@@ -141,7 +149,7 @@ high pulse at Vctl = 1.8 V, PD brought OUT low within 3.3 ns at every corner, so
 lasted about 18 ns against 45 to 59 ns for a whole one, and OUT stayed low (run
 ``runs/pd-entry``, extracted core). After release OUT stays low until the first ramp reaches the
 upper threshold, so its first rising edge marks a real oscillation. The first full-swing edge comes within
-0.570 us (slow) of release, and 5 us after release the frequency is within 0.014 % of its final
+0.586 us (slow) of release, and 5 us after release the frequency is within 0.014 % of its final
 value. The current in power-down is at most 2.9 nA at 105 C (fast). These figures are from
 ``runs/full``, extracted core.
 
@@ -152,35 +160,41 @@ Verilog-A model
 
 ``model/chevco.va`` models the macro behind the same pins. The charge current is a straight
 line in Vctl, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the loop adds
-td to each half period::
+td to each half period. The hysteresis follows VDD and the loop delay shrinks with it, so each
+parameter is a straight line in VDD about 3.3 V, held at its value at 3.0 or 3.6 V outside that
+range::
 
-    Ic = gain (Vctl - Vref) + offset
-    T  = 2 ct_dv / Ic + 2 td,   f = 1 / T
+    s  = min(max(VDD, 3.0), 3.6) - 3.3
+    Ic = gain (1 + gain_vdd s) (Vctl - Vref) + offset (1 + offset_vdd s)
+    T  = 2 ct_dv (1 + ct_dv_vdd s) / Ic + 2 td (1 + td_vdd s),   f = 1 / T
 
 The phase is integrated with ddt on an internal node and turns at the thresholds, so it stays
 bounded in long runs. OUT and LCLK are made from it with smooth functions, PD holds the phase at
 the start of the first ramp, and the first ramp after release takes first_ramp regular ramps.
-The model bench fits the parameters at each corner from the V-to-I stage and the delay stage
-with Ct, the Schmitt trigger and the chain, then compares the model with the whole transistor
-VCO at 1.35, 1.8 and 2.4 V.
+The model bench fits one parameter set a process corner from the V-to-I stage and the delay
+stage with Ct, the Schmitt trigger and the chain, each run at 3.0 and 3.6 V, whatever supply
+the row runs at. It then compares the model with the whole transistor VCO at 1.35, 1.8 and
+2.4 V at the row's supply.
 
-The fitted parameters and the agreement at each corner, from the model bench of ``runs/full``
-(``model.csv``), fitted on the extracted core:
+The fitted sets (values at 3.3 V, supply terms in % per volt) and the agreement at each corner
+and supply end, from the model bench of ``runs/full`` (``model.csv``), fitted on the extracted
+core:
 
-======  ==========  ===========  ============  =======  ==========  ============  ===========================  ==========
-corner  gain        offset       ct_dv         td       first_ramp  rvtoi         error at 1.35 / 1.8 / 2.4 V  error_pct
-======  ==========  ===========  ============  =======  ==========  ============  ===========================  ==========
-tt      29.29 uA/V  0.692 uA     0.861 pC      3.91 ns  2.49        34.5 kOhm     -0.51 / +0.64 / -0.19 %      0.64 %
-slow    26.84 uA/V  0.682 uA     0.889 pC      4.66 ns  2.53        37.6 kOhm     -0.58 / +0.90 / -0.39 %      0.90 %
-fast    32.05 uA/V  0.712 uA     0.835 pC      3.53 ns  2.30        31.6 kOhm     -0.50 / +0.57 / -0.12 %      0.57 %
-======  ==========  ===========  ============  =======  ==========  ============  ===========================  ==========
+======  ============  ============  ============  ============  ==========  ============  ================  ================
+corner  gain (uA/V)   offset (uA)   ct_dv (pC)    td (ns)       first_ramp  rvtoi (kOhm)  error_pct, 3.0 V  error_pct, 3.6 V
+======  ============  ============  ============  ============  ==========  ============  ================  ================
+tt      29.31 (0.66)  0.682 (2.14)  0.862 (32.0)  3.95 (-22.4)  2.48        34.5          0.82 %            0.60 %
+slow    26.92 (0.74)  0.678 (2.08)  0.979 (30.5)  4.39 (-20.6)  2.42        37.6          0.92 %            0.61 %
+fast    32.03 (0.57)  0.693 (2.41)  0.762 (31.9)  3.72 (-16.9)  2.39        31.6          0.86 %            0.61 %
+======  ============  ============  ============  ============  ==========  ============  ================  ================
 
 The model leaves out these effects:
 
 - The whole VCO's first edge after release comes later than the model's, because the OTA and the
   bias wake with it. The model's start-up is not held to the transistors.
 - The duty cycle is exactly 50 % and the supply current is not modelled.
-- The offset holds for the 10 uA reference, and each corner takes its own parameters.
+- The offset holds for the 10 uA reference, and each process corner takes its own set. The
+  sets are fitted at the corners' own temperatures, and the model has no temperature term.
 
 The model's line from 1.2 to 2.4 V in 10 mV steps at each corner is recorded in
 ``runs/model-sweep``.

@@ -304,15 +304,19 @@ that design gave a gain of 11.43 (slow, 3.6 V) to 17.55 MHz/V (fast, -40 C, 3.0 
 of at most 0.74 % of the hysteresis, a rail phase margin of at least 61.4 deg and 124.9 uA at
 10 MHz (tt). Every locked row held at the corners run, with 5 mismatch seeds a corner.
 
-*Cause.* Two things raise the cost of every whole-VCO run. VS settles within 0.05 % only 3.5 us
-after release (0.65 us time constant at slow, set by the loop around 320 pF and the lead-lag),
-so no period can be measured before then. Each time step also costs more: with the rail in,
-a mismatch_low sample took 55 CPU-s against 15.9, a tune run that waited for VS about 290 against 72, and a
-mismatch_high sample 40 even with VCTL held at 1.2 V while VS settles. Summed over the benches,
-a whole sign-off came to roughly 300 CPU-minutes against the 150 that CI may spend.
+*Cause.* VS settles within 0.05 % of its final value only 3.5 us after release (a time constant
+near 0.65 us at slow, set by the loop around 320 pF and its lead-lag network), so no period may be
+measured before then, and every oscillator run grows by that much. Holding VCTL at 1.2 V while
+VS settles and then stepping it to the run's point keeps the wait cheap (the periods settle
+within 0.03 % 1 us after the step), but each simulated microsecond also costs about 30 % more
+with the rail in (10.4 against 8.0 CPU-s for 6 us at Vctl = 1.2 V, tt, 1 ns steps, both runs
+side by side). From the per-run times of the benches we estimate that the rail adds about 50
+CPU-minutes to a whole sign-off. The clean-clone CI without the rail (``runs/full``) took
+110.8 CPU-minutes, so with it CI would come near 160, over the 150 that it may spend. This is
+an estimate from single-bench runs, not a measured CI run.
 
 *Fix, not yet done.* The rail must settle within a few hundred ns and cost little per step
-before it can enter the product: a loop without the slow lead-lag doublet, less decoupling
+before it can enter the product: a loop without a slow lead-lag doublet, less decoupling
 with a lower output impedance to keep the error within 1 %, and a look at which rail node sets
 the simulator's step. Until then the plain threshold stays the product, and pushing (28 %/V)
 and the gain at the ff, -40 C, 3.0 V crossing (19.43 MHz/V) are as recorded.

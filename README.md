@@ -180,29 +180,30 @@ The fitted sets, with each supply term in percent per volt:
 
 | corner | gain (uA/V) | gain_vdd | offset (uA) | offset_vdd | ct_dv (pC) | ct_dv_vdd | td (ns) | td_vdd | first_ramp | rvtoi (kOhm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 29.29 | 0.66 | 0.693 | 2.52 | 0.862 | 32.0 | 3.95 | -22.4 | 2.48 | 34.5 |
-| slow | 26.90 | 0.74 | 0.687 | 2.46 | 0.979 | 30.5 | 4.38 | -20.2 | 2.42 | 37.6 |
-| fast | 32.00 | 0.56 | 0.706 | 2.81 | 0.762 | 31.9 | 3.72 | -16.9 | 2.39 | 31.6 |
+| tt | 29.31 | 0.66 | 0.682 | 2.14 | 0.862 | 32.0 | 3.95 | -22.4 | 2.48 | 34.5 |
+| slow | 26.92 | 0.74 | 0.678 | 2.08 | 0.979 | 30.5 | 4.39 | -20.6 | 2.42 | 37.6 |
+| fast | 32.03 | 0.57 | 0.693 | 2.41 | 0.762 | 31.9 | 3.72 | -16.9 | 2.39 | 31.6 |
 
 The model against the transistors at each supply end:
 
 | corner | VDD (V) | error at 1.35 / 1.8 / 2.4 V | error_pct | model gain (MHz/V) |
 |---|---|---|---|---|
-| tt | 3.0 | -0.53 / +0.80 / -0.37 % | 0.80 | 15.25 |
-| tt | 3.3 | -0.61 / +0.48 / -0.40 % | 0.61 | 14.22 |
-| tt | 3.6 | -0.52 / +0.53 / -0.08 % | 0.53 | 13.32 |
-| slow | 3.0 | -0.58 / +0.92 / -0.33 % | 0.92 | 12.54 |
-| slow | 3.6 | -0.54 / +0.54 / -0.09 % | 0.54 | 10.97 |
-| fast | 3.0 | -0.48 / +0.83 / -0.45 % | 0.83 | 18.36 |
-| fast | 3.6 | -0.50 / +0.57 / -0.13 % | 0.57 | 16.05 |
+| tt | 3.0 | -0.61 / +0.82 / -0.33 % | 0.82 | 15.26 |
+| tt | 3.3 | -0.69 / +0.51 / -0.37 % | 0.69 | 14.23 |
+| tt | 3.6 | -0.60 / +0.55 / -0.05 % | 0.60 | 13.33 |
+| slow | 3.0 | -0.65 / +0.92 / -0.37 % | 0.92 | 12.55 |
+| slow | 3.6 | -0.61 / +0.55 / -0.05 % | 0.61 | 10.97 |
+| fast | 3.0 | -0.60 / +0.86 / -0.40 % | 0.86 | 18.38 |
+| fast | 3.6 | -0.61 / +0.60 / -0.08 % | 0.61 | 16.07 |
 
-These come from `signoff sim` runs of this branch on the extracted core (mirror, delay, tcap and
-schmitt extracted, the other cells from their schematics), the runs that `make model-sweep`
-made for `runs/model-sweep`. The tt row at 3.3 V, between the fit's supplies, is from `signoff sim
-signoff/chevco.toml model --corner tt --at vdd=3.3`. `make model-sweep` (outside CI) runs the
-bench at each corner and both supply ends and then sweeps the model alone from 1.2 to 2.4 V in
-10 mV steps, one ngspice run per corner and supply. It records the frequency against Vctl and a
-table of the model's line there.
+These come from the model bench of `runs/full`, the clean-clone CI run, on the extracted core
+(mirror, delay, tcap and schmitt extracted, the other cells from their schematics). The tt row
+at 3.3 V, between the fit's supplies, is the run for the model_gain row at tt's own supply.
+`make model-sweep` (outside CI) runs the bench at each corner and both supply ends and then
+sweeps the model alone from 1.2 to 2.4 V in 10 mV steps, one ngspice run per corner and
+supply. It records the frequency against Vctl and a table of the model's line there. The sweep
+in `runs/model-sweep` was recorded before the pass device carried I0, whose fitted offsets were
+0.687 to 0.706 uA against 0.678 to 0.693 uA now.
 
 The model leaves out these effects:
 - The whole VCO's first edge after release is later than the model's (0.46 against 0.06 us at
@@ -249,23 +250,28 @@ loads. Signoff writes "schematic" in its netlist column because four blocks are 
 
 | figure | limit | worst, extracted core (`runs/full`) |
 |---|---|---|
-| f at 1.2 V, every corner and supply end | at most 0.8 MHz | 0.520 MHz (fast, 3.0 V) |
-| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.625 MHz |
+| f at 1.2 V, every corner and supply end | at most 0.8 MHz | 0.511 MHz (fast, 3.0 V) |
+| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.615 MHz |
 | f at 2.4 V | at least 12 MHz | 13.71 MHz (slow, 3.6 V) |
 | gain | 10 to 20 MHz/V | 11.12 (slow, 3.6 V) to 18.82 (fast, 3.0 V) |
-| linearity | at most 4 % of span | 2.75 % (fast, 3.0 V) |
-| duty, with 30 seeds a corner | 40 to 60 % | 46.4 to 53.8 % |
-| first edge after PD release | at most 1 us | 0.570 us (slow) |
-| supply current at 10 MHz, tt | at most 140 uA | 116.2 uA |
-| V-to-I phase margin | at least 55 deg | 71.2 deg (fast) |
-| model against transistors | at most 3 % | 0.90 % (slow) |
-| counter against OUT edges, cosim | at most 1 count | 0 at every corner |
+| gain at ff, -40 C, 3.0 V | 10 to 20 MHz/V | 19.43 MHz/V (f at 2.4 V 23.91 MHz, linearity 2.19 %) |
+| linearity | at most 4 % of span | 2.77 % (fast, 3.0 V) |
+| duty, with 30 seeds a corner | 40 to 60 % | 47.1 to 53.4 % |
+| first edge after PD release | at most 1 us | 0.586 us (slow) |
+| supply current at 10 MHz, tt | at most 140 uA | 116.3 uA |
+| V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 70.6 deg (fast) |
+| model against transistors, both supply ends | at most 3 % | 0.92 % (slow, 3.0 V) |
+| counter against OUT edges, cosim | at most 1 count | 1 (slow), 0 at tt and fast |
 | counter slack, slow and fast | at least 0 ns | 0.373 and 0.129 ns (hold) |
+| supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.1 %/V (tt) |
 
 ![Tuning lines](doc/tuning.png)
 
 The crossings of process, supply, temperature and passives are recorded in `runs/crossings`, and
-the earlier run with the drawn core alone in `runs/drawn-core`. Every row that is not met, and
+the earlier run with the drawn core alone in `runs/drawn-core`. The Schmitt trigger on a rail
+regulated from VREF, which removes the supply pushing, was built and met its figures, but it is
+not in the product yet because it would take CI over its CPU budget (design failures, "Schmitt
+trigger on a regulated rail kept out of the product"). Every row that is not met, and
 every part of the specification that is not built, would be listed in `signoff/pending`, which CI
 prints, and the list is empty. The design failures met so far are noted in `doc/failures.rst`,
 and the reviews of the plan and of the first circuit in `doc/design_review.rst`.

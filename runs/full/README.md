@@ -1,9 +1,10 @@
 # Run full
 
-The whole CI of the project on a clean clone of commit 96b70c0 (`.ci/run` with /usr/bin first on
-the PATH and an empty HOME), then `make record RUN=full` in that clone. chevco ended SIGNOFF PASS
-with all 25 rows of its spec met (1239 s) and its three planted faults caught (307 s). The four
-drawn cells' configurations each ended SIGNOFF PASS. The CI took 1633 s on 8 cores.
+The whole CI of the project on a clean clone of commit 4abb766 (`.ci/run` with /usr/bin first on
+the PATH, an empty HOME and a copy of the shared lock beside it), then `make record RUN=full` in
+that clone. chevco ended SIGNOFF PASS with all 28 rows of its spec met (782 s) and its three
+planted faults caught (170 s). The four drawn cells' configurations each ended SIGNOFF PASS. The
+CI took 1129 s on 8 cores and 110.8 CPU-minutes, as `.ci/run` printed them.
 
 The rows ran on the extracted core: mirror, delay, tcap and schmitt from their extracted
 netlists (Magic, capacitance only), and bias, vtoi, chain and lshift from their schematics with
@@ -16,13 +17,10 @@ not drawn.
 | `CELL.table.md`, `CELL.values.csv` | each drawn cell's own rows, copied unchanged |
 | `tune_points.csv` | the nine tuning points of each corner and supply end |
 | `wake_points.csv` | the frequency of each OUT period after PD release at Vctl = 1.8 V |
-| `model.csv` | the model bench's fitted parameters and frequencies at each corner |
+| `model.csv` | the model bench's fitted parameter set and frequencies at each corner and supply end |
 | `cosim.csv` | COUNT, the OUT edges in the window and count_error at each corner |
 | `logic.csv`, `logic_cases.txt` | the logic bench's failures and the cases it printed |
 | `reset.csv`, `flow.csv` | the reset test and the counter flow's figures |
 
 The CSV files of points and figures were collected from the runs' logs by
 `python3 -m measure.points`.
-
-The record target of that commit wrote `logic_cases.txt` as `logic.log`, and it was renamed here
-unchanged.
