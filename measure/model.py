@@ -116,17 +116,21 @@ def settled_frequency(time, out, level, release):
     return result, float(rises[0] - release)
 
 
+def settled_record(path):
+    """Settled frequency and first OUT edge after release of one record of OUT, VDD and PD."""
+    time, out, vdd, pd = read_transient(path, 3)
+    try:
+        level = float(np.median(vdd))
+        return settled_frequency(time, out, level, release_time(time, pd, level))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def frequencies(directory, prefix, controls):
     """Frequency over the last periods and first OUT edge after release, at each control voltage."""
     frequency, first = [], []
     for control in controls:
-        path = directory / f"{prefix}_{control:.3f}.txt"
-        time, out, vdd, pd = read_transient(path, 3)
-        try:
-            level = float(np.median(vdd))
-            result, edge = settled_frequency(time, out, level, release_time(time, pd, level))
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
+        result, edge = settled_record(directory / f"{prefix}_{control:.3f}.txt")
         frequency.append(result.frequency)
         first.append(edge)
     return np.array(frequency), np.array(first)
@@ -333,13 +337,7 @@ def ring_step(directory, place, supply, currents):
     simulate(directory, f"ring_{volts(supply)}", ring_deck(place, supply, currents))
     periods, first = [], []
     for index in range(len(currents)):
-        path = directory / f"ring_{volts(supply)}_{index}.txt"
-        time, out, vdd, pd = read_transient(path, 3)
-        try:
-            level = float(np.median(vdd))
-            result, edge = settled_frequency(time, out, level, release_time(time, pd, level))
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
+        result, edge = settled_record(directory / f"ring_{volts(supply)}_{index}.txt")
         periods.append(1 / result.frequency)
         first.append(edge)
     return np.array(periods), np.array(first)
