@@ -352,3 +352,17 @@ In the whole run of commit 54c6c68 no record spread by more than 0.05 % (0.013 %
 mismatch_low runs), and the old 1.2 V records cut before the loop settled spread by 1.7 to
 5.4 %, so the limit catches the 5 % step with room on both sides. The limit is also the 0.2 %
 by which a deck may move a figure.
+
+With the Schmitt rail
+---------------------
+
+The rail of the design failure "Schmitt rail started fast, still too dear to simulate" (branch
+``rail2``, runs in ``runs/rail-fast-start`` there) needs every oscillator run to measure nothing
+before 1.6 us, 1.55 us after release, and makes each simulated microsecond 54 % dearer (2.5 us
+at Vctl = 2.4 V, tt, 3.6 V: 40.8 against 26.6 CPU-s, 17 % more iterations and each about 30 %
+dearer). Side by side at tt the tuning bench took 784 against 279 CPU-s; osc, push and wake
+took 2.7, 2.4 and 1.4 times as long, and the rail bench 115 CPU-s for its two supply ends after
+its run was cut from 6.8 to 3.8 us. Scaled over the table above, the oscillator benches would
+grow from about 67 to about 130 CPU-minutes and CI to about 190, so the rail stays out of the
+product until a leaner rail and cheaper benches close that gap. These are estimates from
+single-bench runs, not a measured CI run.

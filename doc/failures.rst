@@ -321,3 +321,47 @@ with a lower output impedance to keep the error within 1 %, and a look at which 
 the simulator's step. Until then the plain threshold stays the product, and pushing (28 %/V)
 and the gain at the ff, -40 C, 3.0 V crossing (19.43 MHz/V) are as recorded.
 
+
+Schmitt rail started fast, still too dear to simulate
+-----------------------------------------------------
+
+This is the second recorded attempt to bring the rail of the previous entry into the product
+at a cost CI can carry. It is kept on the branch ``rail2``, with its runs in
+``runs/rail-fast-start`` there.
+
+*What was changed.* The soft start went (the NMOS pair works from release with its reference
+input on VREF, so the loop drives VS up at once). The lead-lag capacitor went too: its 3 pF
+charged through the 315 kOhm resistor from VDD after release, and that 1 us time constant was
+the slow tail of VS. The load resistor (now 173 kOhm) ends instead on a replica of the pass
+device and the gate buffer (a 5/0.45 um and a 1/0.45 um PMOS diode on one reference unit),
+which sits where the OTA output works, so the OTA's DC gain is its gain above the old zero and
+no slow node is left. A 1/0.45 um PMOS diode from that replica node to the OTA output stops the
+output from running far low at release: the gate buffer pulls the pass gate up with only its
+5 uA source, and without the clamp VS overshot by 0.5 V and more at the fast corner with a
+larger pass device. The pass device grew to 56/0.45 um and VS carries 250 pF, so VS rises in about 1 us at
+ss, -40 C, 3.0 V, where the pass device is weakest.
+
+*What it gave.* VS came within 2 mV of its final value 1.45 us after release at ss, -40 C at
+3.0 and 3.6 V, tt, ff, 105 C at 3.0 and 3.6 V and ff, -40 C, 3.0 V (scratch decks of the whole
+VCO at Vctl = 1.8 V, not kept), against 3.5 us before. The rail bench gave an error of at
+most 0.69 % of the hysteresis (fast, 3.6 V) against 0.74 %, and the rail loop bench a phase
+margin of at least 64.8 deg (slow, 3.6 V, 40 uA), both at every corner and supply end. At tt the
+tuning bench gave 14.00 and 13.83 MHz/V at 3.0 and 3.6 V and 14.12 MHz/V at -40 C, linearity
+3.08 %, and the push bench 2.22 %/V.
+
+*Cause of the miss.* The wait was only part of the cost. Each simulated microsecond of the
+whole VCO costs 54 % more with the rail: 2.5 us at Vctl = 2.4 V, tt, 3.6 V took 40.8 CPU-s
+against 26.6 without the rail. With an ideal 2 VREF source in place of the rail the same run took
+31.9 CPU-s with as many iterations as with the rail (85.9 thousand against 73.6 thousand), so
+the trigger on VS and the level shifter add 17 % more iterations, and the rail's 24 transistors
+make each iteration about 30 % dearer. Measured side by side at tt, the tuning bench took 784 against
+279 CPU-s, and osc, push and wake 2.7, 2.4 and 1.4 times as long. Scaling each bench's cost per
+run in the bench cost table by these factors (and the 1.2 V mismatch runs, which need no wait,
+by the 1.54 of a simulated microsecond), a whole CI would take about 190 CPU-minutes, against
+150. This is an estimate from single-bench runs, not a measured CI run.
+
+*Fix, not yet done.* A rail with about half the transistors (the PD inverter and the bias
+diode shared with the bias block, no input followers now that the reference input starts at
+VREF) and cheaper oscillator benches elsewhere, for example a shorter counter window in the
+co-simulation, which alone took 693 of the 4000 CPU-s of the oscillator benches. Until both are
+done the plain threshold stays the product.
