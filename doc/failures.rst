@@ -360,8 +360,15 @@ run in the bench cost table by these factors (and the 1.2 V mismatch runs, which
 by the 1.54 of a simulated microsecond), a whole CI would take about 190 CPU-minutes, against
 150. This is an estimate from single-bench runs, not a measured CI run.
 
-*Fix, not yet done.* A rail with about half the transistors (the PD inverter and the bias
-diode shared with the bias block, no input followers now that the reference input starts at
-VREF) and cheaper oscillator benches elsewhere, for example a shorter counter window in the
-co-simulation, which alone took 693 of the 4000 CPU-s of the oscillator benches. Until both are
-done the plain threshold stays the product.
+*Fix, not yet done.* A leaner rail and cheaper oscillator benches, both. Scratch decks (not
+kept) point the way. Without the input followers, which the reference input no longer needs
+now that it starts at VREF, the rail loop bench gave at least 77.1 deg at every corner and
+supply end, the rail bench at most 0.68 %, and VS came within 3.3 mV 0.95 us after release at
+the slow corner. That saved little per step (39.8 and 41.2 CPU-s in two tries of the 2.5 us run
+above, against 40.7 with the followers; repeated runs, two at a time, moved by about 10 %), but
+taking PDB from the bias block instead of the rail's own inverter, tried with an ideal inverse
+of PD, brought the run to 33.6 and 35.3 CPU-s, against 27.6 and 30.3 without the rail. Even so, every oscillator run would still wait 1.6 us for VS, so
+by the same scaling CI would come near 150 CPU-minutes; the benches must also get cheaper, for
+example one tuning run that steps VCTL through its points instead of starting from release at
+each, and a shorter counter window in the co-simulation, which alone took 693 of the 4000 CPU-s
+of the oscillator benches. Until then the plain threshold stays the product.
