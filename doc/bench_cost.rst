@@ -364,5 +364,7 @@ dearer). Side by side at tt the tuning bench took 784 against 279 CPU-s; osc, pu
 took 2.7, 2.4 and 1.4 times as long, and the rail bench 115 CPU-s for its two supply ends after
 its run was cut from 6.8 to 3.8 us. Scaled over the table above, the oscillator benches would
 grow from about 67 to about 130 CPU-minutes and CI to about 190, so the rail stays out of the
-product until a leaner rail and cheaper benches close that gap. These are estimates from
-single-bench runs, not a measured CI run.
+product until cheaper benches close that gap. These are estimates from single-bench runs, not
+a measured CI run. A leaner rail of 18 transistors in place of 24 took the tuning bench only to
+757 CPU-s (281 for the plain threshold, side by side), because the ring's edges through the
+1.6 us wait set most of the cost.

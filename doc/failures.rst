@@ -360,15 +360,18 @@ run in the bench cost table by these factors (and the 1.2 V mismatch runs, which
 by the 1.54 of a simulated microsecond), a whole CI would take about 190 CPU-minutes, against
 150. This is an estimate from single-bench runs, not a measured CI run.
 
-*Fix, not yet done.* A leaner rail and cheaper oscillator benches, both. Scratch decks (not
-kept) point the way. Without the input followers, which the reference input no longer needs
-now that it starts at VREF, the rail loop bench gave at least 77.1 deg at every corner and
-supply end, the rail bench at most 0.68 %, and VS came within 3.3 mV 0.95 us after release at
-the slow corner. That saved little per step (39.8 and 41.2 CPU-s in two tries of the 2.5 us run
-above, against 40.7 with the followers; repeated runs, two at a time, moved by about 10 %), but
-taking PDB from the bias block instead of the rail's own inverter, tried with an ideal inverse
-of PD, brought the run to 33.6 and 35.3 CPU-s, against 27.6 and 30.3 without the rail. Even so, every oscillator run would still wait 1.6 us for VS, so
-by the same scaling CI would come near 150 CPU-minutes; the benches must also get cheaper, for
-example one tuning run that steps VCTL through its points instead of starting from release at
-each, and a shorter counter window in the co-simulation, which alone took 693 of the 4000 CPU-s
-of the oscillator benches. Until then the plain threshold stays the product.
+*A leaner rail, tried.* Without the input followers, which the reference input no longer
+needs now that it starts at VREF, and with PDB taken from the bias block instead of the rail's
+own inverter, the rail has 18 transistors against 24 (branch ``rail2``, runs in
+``runs/rail-lean`` there). The rail loop bench gave at least 77.1 deg at every corner and
+supply end, and the rail bench at most 0.68 % of the hysteresis. The tuning bench at tt still
+took 757 against 281 CPU-s for the plain threshold, side by side: a point from 1.35 V up took
+8 to 10 s on main and 17 s (1.35 V) to 36 s (2.4 V) with the rail, because the ring runs at its
+point through the 1.6 us that every run waits for VS, so the edges in that wait, more than the
+rail's devices, set the cost.
+
+*Fix, not yet done.* The wait itself has to go or become cheap: for example one tuning run that
+starts once and steps VCTL through its points, each measured after the V-to-I loop settles
+from a small step, and for the single-point benches a hold at a slow control voltage while VS
+settles, with the settling after the step measured at each corner. Until a measured CI with the
+rail stays under 150 CPU-minutes, the plain threshold stays the product.
