@@ -274,7 +274,7 @@ not in the product yet because it would take CI over its CPU budget (design fail
 trigger on a regulated rail kept out of the product"). A second version that settles in 1.55 us
 instead of 3.5 us still makes each simulated microsecond 54 % dearer, and a whole CI with it
 would take about 190 CPU-minutes, an estimate from single-bench runs, and a leaner rail of 18
-transistors cut the tuning bench by only 4 % (design failures, "Schmitt rail started fast, still
+transistors cut the tuning bench by only 3 % (design failures, "Schmitt rail started fast, still
 too dear to simulate"). Every row that is not met, and
 every part of the specification that is not built, would be listed in `signoff/pending`, which CI
 prints, and the list is empty. The design failures met so far are noted in `doc/failures.rst`,
