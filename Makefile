@@ -22,7 +22,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve pd-entry record plots clean
+.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve pd-entry gain-mismatch first-edge record plots clean
 .NOTPARALLEL:
 
 all: netlists tune
@@ -144,6 +144,23 @@ pd-entry: netlists layout venv
 	-signoff run records/pd_entry.toml --only spec | tee build/pd_entry.log
 	mkdir -p runs/pd-entry
 	cp build/signoff/pd_entry/spec/table.md build/signoff/pd_entry/spec/values.csv runs/pd-entry/
+
+# GAIN UNDER MISMATCH
+# Once outside CI: the two-point slope over 30 fixed seeds at the two crossings where the gain
+# is highest and lowest.
+gain-mismatch: netlists layout model venv
+	-signoff run records/gain_mismatch.toml --only spec | tee build/gain_mismatch.log
+	mkdir -p runs/gain-mismatch
+	cp build/signoff/gain_mismatch/spec/table.md build/signoff/gain_mismatch/spec/values.csv runs/gain-mismatch/
+	python3 -m measure.spread runs/gain-mismatch/values.csv > runs/gain-mismatch/spread.csv
+
+# FIRST EDGE AGAINST VCTL
+# Once outside CI: the first OUT edge after power-down release at 1.2, 1.35, 1.8 and 2.4 V.
+first-edge: netlists layout model venv
+	-signoff run records/first_edge.toml --only spec | tee build/first_edge.log
+	mkdir -p runs/first-edge
+	cp build/signoff/first_edge/spec/table.md build/signoff/first_edge/spec/values.csv runs/first-edge/
+	python3 -m measure.points --key vctl build/signoff/first_edge/spec/first_edge > runs/first-edge/points.csv
 
 # RECORD of the last whole sign-off run, under runs/$(RUN)
 SPEC = build/signoff/chevco/spec

@@ -1,4 +1,10 @@
 * chevco mirror: copy ratio from the summing diode into the charge and discharge sources
+.include build/xschem/delay.spice
+
+* The delay stage is included because the mirror's configuration lists the mirror alone. Its
+* switches load the two outputs as they do in the VCO, with tc held at mid-supply: FB low steers
+* the charge current into tc and the discharge current into its dump diode, FB high the reverse.
+* A run keeps its mismatch draw across alterparam, so both outputs come from one sample.
 
 vvdd VDD 0 {vdd}
 vpd PD 0 0
@@ -6,37 +12,40 @@ vpdb PDB 0 {vdd}
 
 * INPUT
 * The half current Ic/2 at the low end (1.5 I0 at Vctl = Vref) and near the top of the tuning range
-.param high=0
+.param high=0 charge=1
 iin 0 SUM dc {high ? 18u : 0.35u}
 
-* OUTPUTS
-* Each output is held where the delay stage's switch puts it at the start of a ramp. The
-* switch's gate is at the rail, so ICH sits at the charge switch's Vsg and IDIS at VDD less
-* the discharge switch's Vgs, both at Ic. The lines are fitted to the switches at tt from 3.0
-* to 3.6 V, and the other corners move them by less than 0.15 V.
-vich ICH 0 dc {high ? 0.23*vdd + 0.92 : 0.22*vdd + 0.58}
-vidis IDIS 0 dc {high ? 0.88*vdd - 0.88 : 0.88*vdd - 0.61}
-
-* DEVICE UNDER TEST
+* DEVICE UNDER TEST AND ITS LOAD
 xdut SUM ICH IDIS PD PDB VDD 0 mirror
+xload FB TC ICH IDIS PD VDD 0 delay
+vfb FB 0 dc {charge ? 0 : vdd}
+vtc TC 0 dc {vdd/2}
 
 .control
-save i(vich) i(vidis)
+save i(vtc)
 
 * LOW END
 op
-let ich_low = i(vich)/(2*0.35e-6)
-let idis_low = -i(vidis)/(2*0.35e-6)
+let ich_low = i(vtc)/(2*0.35e-6)
+alterparam charge=0
+reset
+op
+let idis_low = -i(vtc)/(2*0.35e-6)
+let ich_low = op1.ich_low
 
 * TOP OF RANGE
 alterparam high=1
+alterparam charge=1
 reset
 op
-let ich_high = i(vich)/(2*18e-6)
-let idis_high = -i(vidis)/(2*18e-6)
-* The first point's vectors stay in the first plot.
+let ich_high = i(vtc)/(2*18e-6)
+alterparam charge=0
+reset
+op
+let idis_high = -i(vtc)/(2*18e-6)
+let ich_high = op3.ich_high
 let ich_low = op1.ich_low
-let idis_low = op1.idis_low
+let idis_low = op2.idis_low
 
 * Largest error of the two outputs at each point, as (a + b + |a - b|)/2 because max() takes no
 * pair here. The row is the top of the range, where the copy sets the gain. The low end runs in

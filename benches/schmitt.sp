@@ -11,16 +11,18 @@ rin in_source IN 10k
 * Ct sits on IN as it does on tc. Without it the 10 kOhm source lets the output's kick
 * through the gate capacitance pull IN by 10 to 25 mV at each switching instant, and the
 * thresholds read that much closer together.
-xct IN 0 cap_cmim w=17u l=17u
+.include build/xschem/tcap.spice
+xct IN 0 tcap
 
 * DEVICE UNDER TEST
 xdut IN S VDD 0 schmitt
 
 * LOAD
-* The chain's first inverter and the wire to it, as in the VCO core.
-xload_n A S 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
-xload_p A S VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-xwire_s S 0 cparasitic c=1f
+* The chain, whose first inverter is the trigger's load in the VCO. It is included because the
+* trigger's configuration lists the trigger alone.
+.include build/xschem/chain.spice
+vpd PD 0 0
+xload S PD FB OUT VDD 0 chain
 
 .control
 save v(IN) v(S) v(VDD)

@@ -15,6 +15,8 @@ from .wrdata import MeasureError, read_response, read_transient
 
 MEGA = 1e6
 TUNE_CONTROLS = [1.2 + 0.15 * step for step in range(9)]
+SLOPE_CONTROLS = [1.35, 2.4]
+EDGE_CONTROLS = [1.2, 1.35, 1.8, 2.4]
 PUSH_STEP = 0.1  # V
 SAME_VOLTAGE = 1e-6  # V, for matching file names against options
 STUCK_WINDOW = 1e-6  # s
@@ -313,6 +315,41 @@ def bench_cosim(args):
     ]
 
 
+def bench_slope(args):
+    points = sweep(args.dir, "slope")
+    controls = [value for value, _ in points]
+    if len(controls) != 2 or not np.allclose(controls, SLOPE_CONTROLS, rtol=0, atol=SAME_VOLTAGE):
+        found = ", ".join(f"{value:g}" for value in controls)
+        raise MeasureError(f"slope needs Vctl = 1.35 and 2.4 V, found {found}")
+
+    results = [oscillation_file(path) for _, path in points]
+    low, high = (result.frequency / MEGA for result in results)
+    lines = [f"# vctl {control:.3f} V  f {result.frequency / MEGA:.6g} MHz  {periods_note(result)}"
+             for control, result in zip(controls, results)]
+    return lines + [
+        figure("f_low_mhz", low),
+        figure("f_high_mhz", high),
+        figure("gain_mhz_per_v", (high - low) / (controls[1] - controls[0])),
+    ]
+
+
+def bench_first_edge(args):
+    points = sweep(args.dir, "edge")
+    controls = [value for value, _ in points]
+    if len(controls) != len(EDGE_CONTROLS) or not np.allclose(controls, EDGE_CONTROLS, rtol=0, atol=SAME_VOLTAGE):
+        found = ", ".join(f"{value:g}" for value in controls)
+        raise MeasureError(f"first_edge needs Vctl = 1.2, 1.35, 1.8 and 2.4 V, found {found}")
+
+    edges = []
+    for control, path in points:
+        time, out, vdd, pd = read_transient(path, 3)
+        with about(path):
+            edges.append(first_edge(time, out, pd, supply(vdd)))
+    lines = [f"# vctl {control:.3f} V  first edge {edge * MEGA:.4g} us" for (control, _), edge in zip(points, edges)]
+    figures = [figure(f"first_edge_{control:.2f}_us".replace(".", "v"), edge * MEGA) for (control, _), edge in zip(points, edges)]
+    return lines + figures + [figure("first_edge_worst_us", max(edges) * MEGA)]
+
+
 BENCHES = {
     "osc": bench_osc,
     "tune": bench_tune,
@@ -326,6 +363,8 @@ BENCHES = {
     "ramp": bench_ramp,
     "cosim": bench_cosim,
     "curve": bench_curve,
+    "slope": bench_slope,
+    "first_edge": bench_first_edge,
 }
 
 
