@@ -2,8 +2,8 @@
 .include spice/control.spice
 .param vctl=1.8
 
-* The control level (bias, V-to-I and mirror, as vco_core uses it) brings the forced node X and
-* the OTA input SENSE out apart, and the loop is broken between them. The loop gain is measured
+* The control level (bias and V-to-I, as chevco uses it) brings the forced node X and the OTA
+* input SENSE out apart, and the loop is broken between them. The loop gain is measured
 * by double injection (a series voltage, then a shunt current at the same point), because the
 * input capacitance of SENSE is not small against the forced node's own at high frequency and
 * voltage injection alone overstates the gain there.
@@ -20,12 +20,14 @@ ibias 0 IBIAS 10u
 rbias IBIAS 0 10meg
 vpd PD 0 0
 
-xcontrol VCTL VREF IBIAS PD X SENSE ICH IDIS VDD 0 control
+xcontrol VCTL VREF IBIAS PD X SENSE SUM PDB VDD 0 control
+xsources SUM ICH IDIS PD PDB VDD 0 sources
 vinject X SENSE dc 0 ac 0
 iinject 0 SENSE dc 0 ac 0
 
-* The source drains are held near where the delay stage's switches keep them, because the
-* loop does not pass through them.
+* BENCH CONDITION
+* The source drains are held near where the delay stage's switches keep them, in place of the
+* core, because the loop does not pass through them.
 vich ICH 0 {vdd/2}
 vidis IDIS 0 {vdd/2}
 

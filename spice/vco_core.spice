@@ -1,7 +1,6 @@
-* chevco VCO core: control current, delay stage, timing capacitor, Schmitt trigger and chain
+* chevco VCO core: delay stage, timing capacitor, Schmitt trigger and chain, fed by the sources
 
-.subckt vco_core VCTL VREF IBIAS PD OUT VDD VSS
-xcontrol VCTL VREF IBIAS PD X X ICH IDIS VDD VSS control
+.subckt vco_core ICH IDIS PD OUT VDD VSS
 xdelay FB TC ICH IDIS PD VDD VSS delay
 xtcap TC VSS tcap
 xschmitt TC S VDD VSS schmitt
@@ -10,8 +9,6 @@ xchain S PD FB OUT VDD VSS chain
 * WIRE LOADS
 * Wires between blocks abutted in signal order, estimated as in the control level. The wires
 * inside the drawn cells (mirror, delay, tcap, schmitt) come with their extracted netlists.
-xcw_ich ICH VSS cparasitic c=2f      ; 20 um, charge source to its switches
-xcw_idis IDIS VSS cparasitic c=2f    ; 20 um, discharge source to its switches
 xcw_fb FB VSS cparasitic c=4f        ; 40 um, chain back to the delay switches
 xcw_tc TC VSS cparasitic c=2f        ; 20 um, delay, Ct and Schmitt abut
 xcw_s S VSS cparasitic c=1f          ; 10 um
