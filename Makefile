@@ -19,6 +19,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LAYOUTS = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+comma = ,
+space = $(empty) $(empty)
+
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -70,31 +73,34 @@ $(COSIM): benches/counter_cosim.v rtl/counter.sv
 	@test -s $@ || { echo "vlnggen wrote no $@"; exit 1; }
 
 # VERILOG-A MODEL
-.PHONY: model model-sweep
+.PHONY: model model-corners model-sweep
 model: build/model/chevco.osdi
 
 build/model/chevco.osdi: model/chevco.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Outside CI: the model bench at each corner and supply end for its fitted parameters, then
-# the model alone from 1.2 to 2.4 V in 10 mV steps, recorded in runs/model-sweep. The bench's
-# --at lists MODEL_SUPPLIES.
+# CORNER FILES
+# model/corners/CORNER.spice, one committed parameter set a corner, from a fresh run of the fit
+# bench at each corner. A corner file that is missing or stale fails that bench's comparison,
+# so its status is not read here: the generator refuses a corner whose fit wrote no record.
 MODEL_CORNERS = tt slow fast
+MODEL_JOBS ?= 2
+FIT_RUNS = build/signoff/chevco.sim.fit/spec/fit
+model-corners: netlists layout model venv
+	-signoff sim signoff/chevco.toml fit --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS)
+	python3 -m measure.model corners model/corners $(MODEL_CORNERS:%=$(FIT_RUNS)/%/fit.json)
+
+# Outside CI: the committed sets against the whole VCO below Vref at each corner and supply end,
+# then the model alone from 0 to 2.4 V in 10 mV steps, recorded in runs/model-sweep.
 MODEL_SUPPLIES = 3.0 3.6
-MODEL_RECORDS = $(foreach corner,$(MODEL_CORNERS),$(MODEL_SUPPLIES:%=build/model-sweep/$(corner)_%.json))
+BELOW_RUNS = build/signoff/model_below/spec/model_below
 model-sweep: netlists layout model venv
-	rm -rf build/model-sweep
-	mkdir -p build/model-sweep
-	@for corner in $(MODEL_CORNERS); do \
-	  echo "== signoff sim model --corner $$corner"; \
-	  signoff sim signoff/chevco.toml model --corner $$corner --at vdd=3.0,3.6 || exit 1; \
-	  for vdd in $(MODEL_SUPPLIES); do \
-	    cp build/signoff/chevco.sim.model/spec/model/$${corner}_vdd_$$vdd/fit.json build/model-sweep/$${corner}_$$vdd.json || exit 1; \
-	  done; \
-	done
-	rm -rf runs/model-sweep
-	python3 -m measure.model sweep build/model-sweep runs/model-sweep $(MODEL_RECORDS)
+	-signoff run records/model_below.toml --only spec -j $(MODEL_JOBS) | tee build/model_below.log
+	rm -rf build/model-sweep runs/model-sweep
+	python3 -m measure.model sweep build/model-sweep runs/model-sweep \
+	  $(foreach corner,$(MODEL_CORNERS),$(MODEL_SUPPLIES:%=$(BELOW_RUNS)/$(corner)_vdd_%/agree.json))
+	cp build/signoff/model_below/spec/table.md runs/model-sweep/below.table.md
 
 # KIT RULES (LU.b and wide-line spacing) on every drawn GDS, by KLayout's own Python
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -17,6 +17,11 @@ class Ramp(NamedTuple):
     worst_pct: float  # largest deviation of the fitted period, share of the period
 
 
+class Floor(NamedTuple):
+    current: float  # A, mean charge current with the pass device off
+    worst_pct: float  # largest deviation of a point from the mean, share of the mean
+
+
 class SupplyLine(NamedTuple):
     value: float  # at the reference supply
     slope: float  # 1/V, change per volt as a share of value
@@ -95,6 +100,17 @@ def ramp_fit(current, period):
         raise MeasureError(f"negative loop delay {td:.4g} s, the periods are not 2 Ct dV / I + 2 td")
     worst = np.max(np.abs(2 * ct_dv / current + 2 * td - period) / period)
     return Ramp(ct_dv, td, float(100 * worst))
+
+
+def floor_fit(control, current, top):
+    """Charge current with the pass device off, the mean of the points at or below top."""
+    control, current = points(control, current, 1, ("control", "current"))
+    positive(current, "charge current")
+    below = current[control <= top]
+    if below.size < 3:
+        raise MeasureError(f"{below.size} points at or below {top:g} V, the floor needs at least 3")
+    mean = float(np.mean(below))
+    return Floor(mean, float(100 * np.max(np.abs(below - mean)) / mean))
 
 
 def first_ramp_fit(current, first_edge, ct_dv, td):

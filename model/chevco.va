@@ -11,12 +11,14 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
   electrical level;  // OUT before the drivers, 0 to 1
 
   // FITTED, defaults from the typical corner
-  // Each of gain, offset, ct_dv and td is its value at VDD = 3.3 V, and the matching _vdd
-  // parameter is its change per volt of VDD as a share of that value.
+  // Each of gain, offset, floor_share, ct_dv and td is its value at VDD = 3.3 V, and the
+  // matching _vdd parameter is its change per volt of VDD as a share of that value.
   (*type="instance"*) parameter real gain = 29.29e-6 from (0:inf);   // A/V, Ic per volt of Vctl - Vref
   (*type="instance"*) parameter real gain_vdd = 0.0066;              // 1/V
-  (*type="instance"*) parameter real offset = 0.693e-6;              // A, Ic at Vctl = Vref
+  (*type="instance"*) parameter real offset = 0.693e-6 from (0:inf); // A, Ic at Vctl = Vref
   (*type="instance"*) parameter real offset_vdd = 0.025;             // 1/V
+  (*type="instance"*) parameter real floor_share = 0.667 from (0:1); // Ic with the pass device off, share of offset
+  (*type="instance"*) parameter real floor_share_vdd = 0;            // 1/V
   (*type="instance"*) parameter real ct_dv = 0.862e-12 from (0:inf); // C, Ct times the Schmitt hysteresis
   (*type="instance"*) parameter real ct_dv_vdd = 0.32;               // 1/V
   (*type="instance"*) parameter real td = 3.95e-9 from [0:inf);      // s, loop delay of each half period
@@ -31,7 +33,6 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
   (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);     // V, width of the PD and TEST thresholds
 
   // NUMERICS
-  (*type="instance"*) parameter real imin = 1e-9 from (0:inf);       // A, floor of Ic
   (*type="instance"*) parameter real tturn = 1e-12 from (0:inf);     // s, time constant of a turn
   (*type="instance"*) parameter real thold = 1e-10 from (0:inf);     // s, time constant of the power-down hold
 
@@ -39,13 +40,13 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
   localparam real TAU = 1e-9;    // s
   localparam real SHARP = 50;    // direction against the turn node
   localparam real TRIP = 1e4;    // turn against the phase
-  localparam real VSOFT = 1e-3;  // V, rounding of Iv at Vctl = Vref
+  localparam real VSOFT = 2e-4;  // V, rounding of the pass device's turn-off
   localparam real VNOM = 3.3;    // V, reference of the supply lines
   localparam real VLOW = 3.0;    // V, the supply lines are fitted from VLOW to VHIGH
   localparam real VHIGH = 3.6;
 
-  real vdd, vddl, supply, transconductance, standing, charge, delay;
-  real drive, ic, iv, period, frequency, start, asleep, held, enabled;
+  real vdd, vddl, supply, transconductance, standing, least, charge, delay;
+  real pass, soft, ic, period, frequency, start, asleep, held, enabled;
   real direction, target, remaining;
 
   analog begin
@@ -71,14 +72,17 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
     supply = min(max(vdd, VLOW), VHIGH) - VNOM;
     transconductance = gain * (1 + gain_vdd * supply);
     standing = offset * (1 + offset_vdd * supply);
+    least = standing * floor_share * (1 + floor_share_vdd * supply);
     charge = ct_dv * (1 + ct_dv_vdd * supply);
     delay = td * (1 + td_vdd * supply);
 
     // V-TO-I STAGE
-    drive = 0.5 * (V(VCTL, VREF) + sqrt(V(VCTL, VREF) * V(VCTL, VREF) + VSOFT * VSOFT));
-    ic = standing + transconductance * drive;
-    ic = 0.5 * (ic + sqrt(ic * ic + imin * imin));
-    iv = (1 - asleep) * drive / rvtoi;
+    // The pass device carries Iv + I0 and turns off below Vctl = Vref - I0 R, where Ic keeps
+    // the two I0 that bypass it. pass is its share of Ic, rounded at zero over VSOFT.
+    pass = standing - least + transconductance * V(VCTL, VREF);
+    soft = transconductance * VSOFT;
+    pass = 0.5 * (pass + sqrt(pass * pass + soft * soft));
+    ic = least + pass;
 
     // FREQUENCY
     period = 2 * charge / ic + 2 * delay;
@@ -112,7 +116,10 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
     I(LCLK, VSS) <+ (V(LCLK, VSS) - (1 - (1 - V(level)) * enabled) * vddl) / rout;
 
     // REFERENCE PINS
-    I(VDD, VREF) <+ iv;
+    // VREF takes the pass device's current through R and gives I0 to the sink on X, so it
+    // sinks Iv above the kink and sources I0 below it.
+    I(VDD, VREF) <+ (1 - asleep) * pass / (transconductance * rvtoi);
+    I(VREF, VSS) <+ (1 - asleep) * (standing - least) / (transconductance * rvtoi);
     I(IBIAS, VSS) <+ gbias * V(IBIAS, VSS);
   end
 endmodule

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.fit import (  # noqa: E402
     first_ramp_fit,
+    floor_fit,
     harmonic,
     ramp_fit,
     supply_line,
@@ -22,7 +23,20 @@ from measure.fit import (  # noqa: E402
     vtoi_fit,
     worst_error_pct,
 )
-from measure.model import FITTED, VDD_REF, corner, expected_period, frequencies, held_currents, read_record  # noqa: E402
+from measure.model import (  # noqa: E402
+    FITTED,
+    VDD_REF,
+    charge_current,
+    committed_difference,
+    corner,
+    expected_period,
+    frequencies,
+    held_currents,
+    kink,
+    read_corner_file,
+    read_record,
+    write_corners,
+)
 
 GAIN = 29.3e-6  # A/V
 OFFSET = 0.69e-6  # A
@@ -31,13 +45,22 @@ TD = 3.9e-9  # s
 FIRST_RAMP = 2.5
 VDD = 3.3
 
+FLOOR_SHARE = 2 / 3  # two of the three I0 bypass the pass device
+RVTOI = 35e3  # Ohm
+
 # supply terms, 1/V
 GAIN_VDD = 0.0066
 OFFSET_VDD = 0.025
+FLOOR_SHARE_VDD = 0.003
 CT_DV_VDD = 0.32
 TD_VDD = -0.21
 SUPPLIES = (3.0, 3.6)
 CURRENTS = np.array([5.2e-6, 18.4e-6, 36e-6])
+
+
+PARAMETERS = {"gain": GAIN, "gain_vdd": GAIN_VDD, "offset": OFFSET, "offset_vdd": OFFSET_VDD, "floor_share": FLOOR_SHARE,
+              "floor_share_vdd": FLOOR_SHARE_VDD, "ct_dv": CT_DV, "ct_dv_vdd": CT_DV_VDD, "td": TD, "td_vdd": TD_VDD,
+              "first_ramp": FIRST_RAMP, "rvtoi": RVTOI}
 
 
 def period(current):
@@ -307,12 +330,13 @@ def test_held_currents(tmp_path):
         held_currents(path, [2e-6])
 
 
+def fit_record(corner="tt", parameters=None):
+    return {"corner": corner, "process": "tt", "vdd": 3.3, "vddl": 1.2, "temp": 27, "extracted": ["delay"],
+            "fit_supplies": [3.0, 3.6], "parameters": dict(parameters or PARAMETERS)}
+
+
 def test_record_rejects(tmp_path):
-    good = {
-        "corner": "tt", "process": "tt", "vdd": 3.3, "vddl": 1.2, "temp": 27, "error_pct": 0.6, "extracted": ["delay"],
-        "parameters": {"gain": GAIN, "gain_vdd": GAIN_VDD, "offset": OFFSET, "offset_vdd": OFFSET_VDD, "ct_dv": CT_DV,
-                       "ct_dv_vdd": CT_DV_VDD, "td": TD, "td_vdd": TD_VDD, "first_ramp": FIRST_RAMP, "rvtoi": 35e3},
-    }
+    good = fit_record()
     assert set(good["parameters"]) == set(FITTED)
     path = tmp_path / "fit.json"
     path.write_text(json.dumps(good))
@@ -354,40 +378,52 @@ def osdi(tmp_path_factory):
     return folder / "chevco.osdi"
 
 
-# The supply lines are held at their ends, so 2.7 V runs as 3.0 V does.
-@pytest.mark.parametrize("vdd, used", [(3.3, 3.3), (3.0, 3.0), (3.6, 3.6), (2.7, 3.0)])
-def test_model_runs_its_equations(tmp_path, osdi, vdd, used):
-    parameters = {"gain": GAIN, "gain_vdd": GAIN_VDD, "offset": OFFSET, "offset_vdd": OFFSET_VDD, "ct_dv": CT_DV,
-                  "ct_dv_vdd": CT_DV_VDD, "td": TD, "td_vdd": TD_VDD, "first_ramp": FIRST_RAMP}
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
-    (tmp_path / "check.sp").write_text(f"""* chevco model check
-.model chevco_va chevco
+def run_model(folder, osdi, vdd, vctl, card, stop=2e-6, pd_back=1.5e-6):
+    """OUT, PD, LCLK and the current into VREF of the model in a small deck; card defines chevco_va."""
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    (folder / "check.sp").write_text(f"""* chevco model check
+{card}
 vvdd VDD 0 {vdd}
 vvddl VDDL 0 1.2
-vctl VCTL 0 1.8
+vctl VCTL 0 {vctl}
 vref VREF 0 1.2
-vpd PD 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.5u 0 1.501u {vdd})
+vpd PD 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 {pd_back} 0 {pd_back + 1e-9} {vdd})
 vtest TEST 0 pwl(0 1.2 1.8u 1.2 1.801u 0)
-nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va {" ".join(f"{name}={value}" for name, value in parameters.items())}
+nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va
 cout OUT 0 100f
 .control
-tran 0.2n 2u 0 1n
-wrdata run.txt v(OUT) v(VDD) v(PD) v(LCLK)
+tran 0.2n {stop} 0 1n
+wrdata run.txt v(OUT) v(VDD) v(PD) v(LCLK) i(vref)
 .endc
 .end
 """)
-    subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, check=True, capture_output=True,
-                   env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    time, out, _, pd, lclk = np.loadtxt(tmp_path / "run.txt")[:, [0, 1, 3, 5, 7]].T
+    subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, check=True, capture_output=True,
+                   env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    return np.loadtxt(folder / "run.txt")[:, [0, 1, 5, 7, 9]].T
+
+
+def rising(time, out, level):
+    return time[1:][(out[:-1] < level) & (out[1:] >= level)]
+
+
+def line_value(value, slope, vdd):
+    return value * (1 + slope * (min(max(vdd, 3.0), 3.6) - VDD_REF))
+
+
+# The supply lines are held at their ends, so 2.7 V runs as 3.0 V does.
+@pytest.mark.parametrize("vdd, used", [(3.3, 3.3), (3.0, 3.0), (3.6, 3.6), (2.7, 3.0)])
+def test_model_runs_its_equations(tmp_path, osdi, vdd, used):
+    card = f".model chevco_va chevco {' '.join(f'{name}={value}' for name, value in PARAMETERS.items())}"
+    time, out, pd, lclk, _ = run_model(tmp_path, osdi, vdd, 1.8, card)
 
     step = used - 3.3
     current = OFFSET * (1 + OFFSET_VDD * step) + GAIN * (1 + GAIN_VDD * step) * 0.6
     ct_dv = CT_DV * (1 + CT_DV_VDD * step)
     td = TD * (1 + TD_VDD * step)
     expected = 2 * ct_dv / current + 2 * td
-    assert expected_period(parameters, 1.8, vdd) == pytest.approx(expected, rel=1e-12)
+    assert expected_period(PARAMETERS, 1.8, vdd) == pytest.approx(expected, rel=1e-6)
 
-    rises = time[1:][(out[:-1] < vdd / 2) & (out[1:] >= vdd / 2)]
+    rises = rising(time, out, vdd / 2)
     running = rises[rises < 1.5e-6]
     assert 1 / np.mean(np.diff(running[1:])) == pytest.approx(1 / expected, rel=2e-3)
     assert running[0] - 0.2005e-6 == pytest.approx(FIRST_RAMP * ct_dv / current + td, rel=0.05)
@@ -396,3 +432,144 @@ wrdata run.txt v(OUT) v(VDD) v(PD) v(LCLK)
     assert np.all(out[asleep] < 0.01 * vdd)
     assert np.all(lclk[asleep] < 0.01 * 1.2)
     assert np.all(lclk[time > 1.82e-6] > 0.99 * 1.2)
+
+
+# THE KINK BELOW VREF
+
+def test_charge_current_kink():
+    floor = OFFSET * FLOOR_SHARE
+    # two I0 below the kink, three at Vref, and the line above
+    for control in (0.0, 0.6, 1.1):
+        assert charge_current(PARAMETERS, control, VDD_REF) == pytest.approx(floor, rel=1e-4)
+    assert charge_current(PARAMETERS, 1.2, VDD_REF) == pytest.approx(OFFSET, rel=1e-3)
+    assert charge_current(PARAMETERS, 1.8, VDD_REF) == pytest.approx(OFFSET + 0.6 * GAIN, rel=1e-6)
+    assert kink(PARAMETERS, VDD_REF) == pytest.approx(1.2 - OFFSET / 3 / GAIN, rel=1e-9)
+    # the floor follows its own supply line
+    low = line_value(OFFSET, OFFSET_VDD, 3.6) * line_value(FLOOR_SHARE, FLOOR_SHARE_VDD, 3.6)
+    assert charge_current(PARAMETERS, 0.6, 3.6) == pytest.approx(low, rel=1e-6)
+    assert expected_period(PARAMETERS, 0.6, VDD_REF) == pytest.approx(2 * CT_DV / floor + 2 * TD, rel=1e-5)
+
+
+def test_floor_known():
+    control = np.round(np.arange(0, 2.401, 0.05), 3)
+    floor = OFFSET * FLOOR_SHARE
+    current = np.where(control < 1.19, floor, OFFSET + GAIN * (control - 1.2))
+    result = floor_fit(control, current, 1.1)
+    assert result.current == pytest.approx(floor, rel=1e-9)
+    assert result.worst_pct < 1e-9
+    # a sloping floor shows in the spread, whichever end is higher
+    for tilt in (1.02, 1 / 1.02):
+        bent = current.copy()
+        bent[0] *= tilt
+        assert floor_fit(control, bent, 1.1).worst_pct > 1.5
+
+
+@pytest.mark.parametrize(
+    "control, current, top",
+    [
+        ([0.0, 0.5, 1.5], [4e-7, 4e-7, 9e-6], 1.1),
+        ([0.0, 0.5, 1.0, 1.5], [4e-7, np.nan, 4e-7, 9e-6], 1.1),
+        ([0.0, 0.5, 1.0, 1.5], [4e-7, -4e-7, 4e-7, 9e-6], 1.1),
+        ([0.0, 0.5, 1.0], [4e-7, 4e-7], 1.1),
+    ],
+    ids=["few", "nan", "negative", "ragged"],
+)
+def test_floor_rejects(control, current, top):
+    with pytest.raises(MeasureError):
+        floor_fit(control, current, top)
+
+
+def test_model_below_vref(tmp_path, osdi):
+    # the corner file that the generator writes, run below the kink: the floor sets the period
+    write_corners(tmp_path / "corners", [write_json(tmp_path / "fit.json", fit_record())])
+    card = f".include {tmp_path / 'corners' / 'tt.spice'}"
+    time, out, _, _, vref = run_model(tmp_path, osdi, 3.3, 0.6, card, stop=25e-6, pd_back=30e-6)
+    expected = 2 * CT_DV / (OFFSET * FLOOR_SHARE) + 2 * TD
+    rises = rising(time, out, 3.3 / 2)
+    assert rises.size >= 4
+    assert np.mean(np.diff(rises[1:])) == pytest.approx(expected, rel=2e-3)
+    # VREF gives I0 to the sink on X, so its source delivers current, which ngspice reads as negative
+    settled = time > 1e-6
+    assert np.median(vref[settled]) == pytest.approx(-OFFSET / 3 / (GAIN * RVTOI), rel=1e-3)
+
+
+# CORNER FILES
+
+def write_json(path, record):
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_corner_file_round_trip(tmp_path):
+    other = dict(PARAMETERS, gain=GAIN * 1.1, td_vdd=-0.3)
+    paths = [write_json(tmp_path / "tt.json", fit_record("tt")), write_json(tmp_path / "slow.json", fit_record("slow", other))]
+    lines = write_corners(tmp_path / "corners", paths)
+    assert len(lines) == 2
+    text = (tmp_path / "corners" / "tt.spice").read_text()
+    assert text.splitlines()[0].startswith("* Generated by")
+    assert read_corner_file(tmp_path / "corners" / "tt.spice") == pytest.approx(PARAMETERS, rel=1e-9)
+    assert read_corner_file(tmp_path / "corners" / "slow.spice") == pytest.approx(other, rel=1e-9)
+
+
+def test_corner_generator_rejects(tmp_path):
+    output = tmp_path / "corners"
+    with pytest.raises(MeasureError):
+        write_corners(output, [tmp_path / "absent.json"])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "parameters": {"gain": "fast"')
+    with pytest.raises(MeasureError):
+        write_corners(output, [garbled])
+    partial = fit_record()
+    del partial["parameters"]["floor_share"]
+    with pytest.raises(MeasureError):
+        write_corners(output, [write_json(tmp_path / "partial.json", partial)])
+    twice = write_json(tmp_path / "tt.json", fit_record())
+    with pytest.raises(MeasureError):
+        write_corners(output, [twice, twice])
+    assert not (output / "tt.spice").exists()
+
+    # the command line fails and prints nothing on stdout
+    result = subprocess.run([sys.executable, "-m", "measure.model", "corners", str(output), str(garbled)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout.strip() == ""
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "* only a comment\n",
+        ".model chevco_va chevco\n+ gain=1e-5\n",
+        ".model chevco_va chevco\n" + "".join(f"+ {name}=1\n" for name in FITTED) + "+ gain=2\n",
+        ".model chevco_va chevco\n" + "".join(f"+ {name}=1\n" for name in FITTED) + "+ speed=2\n",
+        ".model chevco_va chevco\n" + "".join(f"+ {name}={'fast' if name == 'td' else 1}\n" for name in FITTED),
+        ".model chevco_va chevco\n" + "".join(f"+ {name}={'nan' if name == 'td' else 1}\n" for name in FITTED),
+        ".model other chevco\n" + "".join(f"+ {name}=1\n" for name in FITTED),
+    ],
+    ids=["empty", "no_card", "missing", "repeated", "unknown", "not_a_number", "nan", "other_card"],
+)
+def test_corner_file_rejects(tmp_path, text):
+    path = tmp_path / "tt.spice"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_corner_file(path)
+    with pytest.raises(MeasureError):
+        read_corner_file(tmp_path / "absent.spice")
+
+
+def test_committed_difference():
+    assert committed_difference(PARAMETERS, PARAMETERS)[0] == 0
+    # 2 % on offset, in both orders
+    moved = dict(PARAMETERS, offset=OFFSET * 1.02)
+    forward, where = committed_difference(moved, PARAMETERS)
+    backward, _ = committed_difference(PARAMETERS, moved)
+    assert forward == pytest.approx(2, rel=1e-6)
+    assert backward == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-6)
+    assert where.startswith("offset")
+    # a supply term is judged by the values it gives at the fit's supplies
+    tilted = dict(PARAMETERS, td_vdd=TD_VDD + 0.05)
+    difference, where = committed_difference(tilted, PARAMETERS)
+    assert difference == pytest.approx(100 * 0.05 * 0.3 / (1 + TD_VDD * 0.3), rel=1e-6)
+    assert where == "td at 3.6 V"
+    assert committed_difference(dict(PARAMETERS, rvtoi=RVTOI / 2), PARAMETERS) == (pytest.approx(50), "rvtoi")
