@@ -92,7 +92,7 @@ model-corners: netlists layout model venv
 	python3 -m measure.model corners model/corners $(MODEL_CORNERS:%=$(FIT_RUNS)/%/fit.json)
 
 # Outside CI: the committed sets against the whole VCO below Vref at each corner and supply end,
-# then the model alone from 0 to 2.4 V in 10 mV steps, recorded in runs/model-sweep.
+# then the model alone from 0 to 2.4 V, recorded in runs/model-sweep.
 MODEL_SUPPLIES = 3.0 3.6
 BELOW_RUNS = build/signoff/model_below/spec/model_below
 model-sweep: netlists layout model venv
@@ -160,7 +160,7 @@ record: venv
 	cp $(SPEC)/table.md $(SPEC)/values.csv runs/$(RUN)/
 	python3 -m measure.points $(SPEC)/tune > runs/$(RUN)/tune_points.csv
 	python3 -m measure.points --key t $(SPEC)/wake > runs/$(RUN)/wake_points.csv
-	for bench in model cosim logic reset flow; do \
+	for bench in fit model cosim logic reset flow; do \
 	  python3 -m measure.points --figures $(SPEC)/$$bench > runs/$(RUN)/$$bench.csv || exit 1; done
 	cp $(SPEC)/logic/tt/command.log runs/$(RUN)/logic_cases.txt
 	for cell in mirror delay tcap schmitt; do \

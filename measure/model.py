@@ -39,7 +39,8 @@ WAKE = 1e-6  # s, the whole VCO's first edge after release (0.92 us at most) and
 LINES = ("gain", "offset", "floor_share", "ct_dv", "td")  # each with a supply term NAME_vdd
 FITTED = ("gain", "gain_vdd", "offset", "offset_vdd", "floor_share", "floor_share_vdd", "ct_dv", "ct_dv_vdd", "td", "td_vdd",
           "first_ramp", "rvtoi")
-SWEEP = np.round(np.arange(0.0, 2.4 + 1e-9, 0.01), 3)
+# The model is flat below the kink, so the sweep steps 50 mV there and 10 mV above Vref.
+SWEEP = np.round(np.concatenate([np.arange(0.0, 1.15 + 1e-9, 0.05), np.arange(1.2, 2.4 + 1e-9, 0.01)]), 3)
 CPU = []  # (run, CPU seconds) of each ngspice run of the bench
 
 # Lines of an ngspice log that void its results. A measure that fails is not among them,
@@ -831,7 +832,8 @@ def sweep_report(rows):
 
 The sweep comes from the Verilog-A model alone, with the committed parameter set of each corner
 (`model/corners/CORNER.spice`). The run is `make model-sweep`. It swept the model from {first:.1f}
-to {last:.1f} V in 10 mV steps, in one ngspice run at each corner and supply end, and measured each
+to {last:.1f} V, in 50 mV steps below {LINE_FROM:.1f} V and 10 mV steps above, in one ngspice run at each
+corner and supply end, and measured each
 point over the last {PERIODS} periods after a power-down release. `CORNER_3v0.csv` and
 `CORNER_3v6.csv` hold the frequency against Vctl. Gain and linearity are taken over the
 {np.count_nonzero(SWEEP >= LINE_FROM - 1e-6)} points from {LINE_FROM:.1f} to {last:.1f} V, linearity as the largest deviation from the

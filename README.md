@@ -34,9 +34,11 @@ Verilog-A model (`model/chevco.va`) fitted at each corner serves system designer
 is `doc/datasheet.rst`.
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device.
-The levels above them (`spice/control.spice` for bias, vtoi and mirror, `spice/vco_core.spice`,
-`spice/chevco.spice`) are hand-written SPICE and carry estimated loads for the wires between
-blocks. The testbenches in `benches/` are plain ngspice decks (the counter's are a Verilator
+The levels above them are hand-written SPICE and carry estimated loads for the wires between
+blocks: `spice/control.spice` holds `control` (bias and vtoi) and `sources` (the mirror),
+`spice/vco_core.spice` holds `vco_core` (delay, tcap, schmitt and chain), and
+`spice/chevco.spice` holds `outputs` (lshift) and `chevco`, which joins the four. Each bench
+instantiates these levels, so a block added to one reaches every bench that uses it. The testbenches in `benches/` are plain ngspice decks (the counter's are a Verilator
 wrapper, a Python bench and an Icarus testbench), and `measure/` is the Python that turns their
 waveforms into figures and fits the model.
 
@@ -71,16 +73,21 @@ neighbouring line, so this script is the check that catches them.
 `build/model/chevco.osdi` (`make model`), and the `osdi` key of `signoff/chevco.toml` loads it in
 every sign-off run.
 
-The model follows the circuit's own equations. The charge current is a straight line in the
-control voltage, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the loop
-adds td to each half period. The hysteresis grows with VDD and the loop delay shrinks with it, so
-ct_dv and td are straight lines in VDD about 3.3 V, and so are gain and offset, which move far
-less:
+The model follows the circuit's own equations. Above the kink the charge current is a straight
+line in the control voltage, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and
+the loop adds td to each half period. The pass device carries Iv + I0, so below Vctl = Vref - I0 R
+(about 1.192 V) it turns off and Ic keeps the two I0 that bypass it. The model takes that floor as
+a share of offset, and rounds the pass device's turn-off over 0.2 mV of Vctl. The hysteresis grows
+with VDD and the loop delay shrinks with it, so ct_dv and td are straight lines in VDD about 3.3 V,
+and so are gain, offset and floor_share, which move far less:
 
 ```
-s  = min(max(VDD, 3.0), 3.6) - 3.3
-Ic = gain (1 + gain_vdd s) (Vctl - Vref) + offset (1 + offset_vdd s)
-T  = 2 ct_dv (1 + ct_dv_vdd s) / Ic + 2 td (1 + td_vdd s),   f = 1 / T
+s     = min(max(VDD, 3.0), 3.6) - 3.3
+G     = gain (1 + gain_vdd s)
+I3    = offset (1 + offset_vdd s)
+I2    = I3 floor_share (1 + floor_share_vdd s)
+Ic    = I2 + max(I3 - I2 + G (Vctl - Vref), 0)
+T     = 2 ct_dv (1 + ct_dv_vdd s) / Ic + 2 td (1 + td_vdd s),   f = 1 / T
 ```
 
 The lines are fitted at 3.0 and 3.6 V and held at those ends outside the range, because below it
@@ -92,23 +99,40 @@ falls. OUT and LCLK are driven through 1 kOhm with first-order edges of 2 ns (10
 follows OUT on VDDL while TEST is high and is held high while TEST is low, as the level shifter's
 NAND does. PD high holds the phase at the start of the first ramp, so OUT is low. After release
 the first ramp takes first_ramp regular ramps, because it starts from tc = 0 and the sources turn
-on with it. VREF takes Iv = (Vctl - Vref) / rvtoi from VDD, and IBIAS loads the reference with
-12.5 uS. The model uses no cross, timer, transition, idtmod or absdelay, because OpenVAF
-compiles them into wrong results. Instead it bounds its time step as the phase nears a turn,
-which keeps the turns within 1e-5 of a half period.
+on with it. VREF sinks Iv = (Vctl - Vref) / rvtoi above the kink and sources I0 below it, and IBIAS
+loads the reference with 12.5 uS. The model uses no cross, timer, transition, idtmod or absdelay,
+because OpenVAF compiles them into wrong results. Instead it bounds its time step as the phase
+nears a turn, which keeps the turns within 1e-5 of a half period.
 
 | parameter | unit | meaning | from |
 |---|---|---|---|
-| gain | A/V | Ic per volt of Vctl - Vref, at 3.3 V | V-to-I step |
-| offset | A | Ic at Vctl = Vref (3 I0 with the 10 uA reference), at 3.3 V | V-to-I step |
+| gain | A/V | Ic per volt of Vctl - Vref, at 3.3 V | V-to-I step, 1.2 to 2.4 V |
+| offset | A | Ic at Vctl = Vref (3 I0 with the 10 uA reference), at 3.3 V | V-to-I step, 1.2 to 2.4 V |
+| floor_share | | Ic with the pass device off (2 I0), as a share of offset, at 3.3 V | V-to-I step, 0 to 1.1 V |
 | ct_dv | C | Ct times the hysteresis, with the charge lost at each ramp start, at 3.3 V | ring step |
 | td | s | delay of the switches, Schmitt trigger and chain in each half period, at 3.3 V | ring step |
-| gain_vdd, offset_vdd, ct_dv_vdd, td_vdd | 1/V | change of gain, offset, ct_dv and td per volt of VDD, as a share of the value at 3.3 V | the same steps at both supplies |
+| gain_vdd, offset_vdd, floor_share_vdd, ct_dv_vdd, td_vdd | 1/V | change of each line per volt of VDD, as a share of its value at 3.3 V | the same steps at both supplies |
 | first_ramp | | first ramp after PD release, in regular ramps | ring step, both supplies |
 | rvtoi | Ohm | V-to-I resistor, which sets the current that VREF takes | V-to-I step, mean of both supplies |
 | rout, gbias, tedge, vlogic | | pin drive, IBIAS load, edge time and width of the PD and TEST thresholds | fixed |
 
 The defaults are the typical corner's fit.
+
+### Parameter sets by corner
+
+Each corner's fitted set is committed as a `.model` card named `chevco_va` in
+`model/corners/CORNER.spice` (tt, slow and fast). `make model-corners` writes the three files from
+a fresh run of the fit bench at each corner, and is the one command to run after a change to any
+cell. Every supply term is in 1/V, as the model takes it:
+
+| corner | gain (uA/V) | gain_vdd | offset (uA) | offset_vdd | floor_share | floor_share_vdd | ct_dv (pC) | ct_dv_vdd | td (ns) | td_vdd | first_ramp | rvtoi (kOhm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 29.31 | 0.0066 | 0.682 | 0.0214 | 0.6362 | 0.0027 | 0.862 | 0.320 | 3.95 | -0.224 | 2.48 | 34.5 |
+| slow | 26.92 | 0.0074 | 0.678 | 0.0208 | 0.6423 | 0.0039 | 0.979 | 0.305 | 4.39 | -0.205 | 2.42 | 37.6 |
+| fast | 32.03 | 0.0057 | 0.693 | 0.0241 | 0.6275 | 0.0015 | 0.762 | 0.319 | 3.72 | -0.169 | 2.39 | 31.6 |
+
+The floor is 2 I0 in the transistors, but the fitted offset is the line's value at Vref, so the
+share lands at 0.63 to 0.64 instead of 2/3. The kink then falls at 1.191 to 1.192 V.
 
 ### Using the model in a testbench
 
@@ -116,49 +140,56 @@ ngspice must load the compiled model before it reads the circuit. Either the `.s
 holds `osdi /path/to/build/model/chevco.osdi`, as signoff's own start-up file does, or the deck
 opens with a `.control` block that holds `pre_osdi` with the same path. An `osdi` command in the
 deck's later `.control` section comes too late and leaves "Unknown model type chevco", and so
-does `pre_osdi` in `.spiceinit`. A deck with the typical corner's set:
+does `pre_osdi` in `.spiceinit`. A deck at the slow corner:
 
 ```
-* chevco model at the low supply end
+* chevco model at the slow corner
 .control
 pre_osdi /path/to/build/model/chevco.osdi
 .endc
-.model chevco_va chevco
+.include /path/to/model/corners/slow.spice
 ...
-nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va gain=29.29u gain_vdd=0.0066
-+ offset=0.693u offset_vdd=0.025 ct_dv=0.862p ct_dv_vdd=0.32 td=3.95n td_vdd=-0.224 first_ramp=2.48
+nvco VCTL VREF IBIAS PD TEST OUT LCLK VDD VDDL 0 chevco_va
 ```
 
-### Fitting bench
+A parameter given on the instance line overrides the card's.
 
-The `model` bench (`python3 -m measure.model fit`) fits one parameter set for the corner that
-signoff gives it and holds the model to the transistors at the supply that the bench runs at
-(SIGNOFF_VDD). The fit itself runs at 3.0 and 3.6 V whatever that supply is, so both supply ends
-of a corner print the same set. The bench simulates the cells that signoff supplies, so the drawn
-ones are extracted, and each step is its own ngspice run:
+### Fitting and agreement benches
 
-1. V-to-I step, at 3.0 and 3.6 V: the control level (bias, vtoi and mirror) into the delay stage
-   with Ct's node held at VDD/2 and FB held low, then high, so ICH and IDIS sit where the
-   switches keep them on a ramp. Vctl runs from 1.2 to 2.4 V in 50 mV steps. Ic is the harmonic
-   mean of the charge and discharge currents, gain and offset are a least-squares line on the
-   relative error, and the current into VREF gives rvtoi.
-2. Held step, at 3.0 and 3.6 V: the mirror and delay stage in DC, fed by a bench current into the
-   mirror at the Ic of 1.35, 1.8 and 2.4 V, with the switches held as in the first step. The
+The `fit` bench (`python3 -m measure.model fit`) fits one parameter set for the corner that
+signoff gives it. It runs once per corner, and the fit itself runs at 3.0 and 3.6 V whatever the
+corner's supply. It simulates the cells that signoff supplies, so the drawn ones are extracted,
+and each step is its own ngspice run on the project's own levels:
+
+1. V-to-I step, at 3.0 and 3.6 V: `control` and `sources` into the delay stage, with Ct's node
+   held at VDD/2 and FB held low, then high, so ICH and IDIS sit where the switches keep them on
+   a ramp. Vctl runs from 0 to 2.4 V in 50 mV steps. Ic is the harmonic mean of the charge and
+   discharge currents. gain and offset are a least-squares line on the relative error from 1.2 V
+   up, the floor is the mean from 0 to 1.1 V, and the current into VREF gives rvtoi.
+2. Held step, at 3.0 and 3.6 V: `sources` and the delay stage in DC, fed by a bench current into
+   SUM at the Ic of 1.35, 1.8 and 2.4 V, with the switches held as in the first step. The
    harmonic mean of the charge and discharge copies is the current that each ring period is set
    against.
-3. Ring step, at 3.0 and 3.6 V: the mirror, delay stage, Ct, Schmitt trigger, chain and level
-   shifter with the core's wire loads, fed by the same bench currents. The periods give ct_dv and
-   td from T = 2 ct_dv / I + 2 td, and the first OUT edges after release give first_ramp over both
-   supplies.
+3. Ring step, at 3.0 and 3.6 V: `sources`, `vco_core` and `outputs`, fed by the same bench
+   currents into SUM. The periods give ct_dv and td from T = 2 ct_dv / I + 2 td, and the first OUT
+   edges after release give first_ramp over both supplies.
 4. Each parameter's line runs through its values at the two supplies, which gives its value at
    3.3 V and its supply term.
-5. The model with this set at 1.35, 1.8 and 2.4 V, in the whole-VCO fixture at SIGNOFF_VDD.
-6. The whole VCO at the same points and supply, driven as in the tune bench.
+5. The model with this set at 1.35, 1.8 and 2.4 V, in the whole-VCO fixture at the corner's
+   supply.
 
-It prints the set, the fit at each supply, each ring period and each point's frequencies. The
-judged figures are error_pct, the largest |f_model - f_transistor| / f_transistor of the three
-points, and gain_mhz_per_v, the model's own slope from 1.35 to 2.4 V. A failed simulation, or a
-record without the edges it needs, fails the bench.
+It prints the set, the fit at each supply, each ring period and the CPU time of each ngspice
+run. The judged figures are gain_mhz_per_v, the model's own slope from 1.35 to 2.4 V (row
+model_gain), and committed_diff_pct (row model_committed, at most 1 %). That is the largest
+relative difference between this fit and the committed corner file, taken on gain, offset, the
+floor, ct_dv and td at 3.0 and 3.6 V and on first_ramp and rvtoi. A run on the same netlists
+gives about 2e-8 %.
+
+The `model` bench (`python3 -m measure.model agree`) loads the committed corner file and holds
+the model to the whole transistor VCO, driven as in the tune bench, at 1.35, 1.8 and 2.4 V and the
+supply that the bench runs at (SIGNOFF_VDD). It fits nothing. Its figure error_pct, the largest
+|f_model - f_transistor| / f_transistor of the three points, is judged by the specification's
+row model_agreement at both supply ends.
 
 Each frequency is taken over the last three periods of its run, and the period before them must
 agree with their mean to 0.1 %, so a run cut short fails instead of reading a settling VCO. A
@@ -168,48 +199,64 @@ first edge (at most 0.92 us, slow corner at 1.35 V and 3.6 V) and the control lo
 and then five periods of the model. Every transient keeps a 1 ns maximum step. In the typical
 corner at 3.0 V, steps from 0.5 to 4 ns moved no ring or whole-VCO frequency by more than 0.06 %,
 and steps up to 8 ns made the runs hardly shorter, because the edges rather than the ramps set the
-number of steps. A run of the bench takes about 1.0 to 1.25 CPU minutes.
+number of steps. A failed simulation, a record without the edges it needs, or a missing or
+garbled corner file fails the bench.
 
-The mirror stays in the ring step on purpose. Its outputs swing each time a switch turns, and
+The sources stay in the ring step on purpose. Their outputs swing each time a switch turns, and
 the current on a ramp runs about 7 % below its DC value. A delay stage fed by ideal sources gave
-a model 7.5 % fast at 1.35 V. With the mirror in, and each period set against the DC current of
+a model 7.5 % fast at 1.35 V. With the sources in, and each period set against the DC current of
 the held copies, that effect lands in ct_dv and td. The held copies run apart from the ring
 because in its transient they took 60 % of the time and gave the same current to 1e-5.
 
-The fitted sets, with each supply term in percent per volt:
+Measured CPU time of the ngspice runs (`signoff sim signoff/chevco.toml fit model --corner
+tt,slow,fast`):
 
-| corner | gain (uA/V) | gain_vdd | offset (uA) | offset_vdd | ct_dv (pC) | ct_dv_vdd | td (ns) | td_vdd | first_ramp | rvtoi (kOhm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 29.31 | 0.66 | 0.682 | 2.14 | 0.862 | 32.0 | 3.95 | -22.4 | 2.48 | 34.5 |
-| slow | 26.92 | 0.74 | 0.678 | 2.08 | 0.979 | 30.5 | 4.39 | -20.6 | 2.42 | 37.6 |
-| fast | 32.03 | 0.57 | 0.693 | 2.41 | 0.762 | 31.9 | 3.72 | -16.9 | 2.39 | 31.6 |
+| step | CPU per run (s) |
+|---|---|
+| V-to-I, both supplies | 2.0 to 2.9 |
+| held copies, both supplies | 1.5 to 1.7 |
+| ring, both supplies | 37.3 to 39.4 |
+| model in the fixture | 0.2 to 0.3 |
+| whole VCO, three points | 37.5 to 45.5 |
 
-The model against the transistors at each supply end:
+Before the split, the model bench fitted the corner in each of its runs, about 88 CPU-seconds a
+run at tt (ring 41.9 s, whole VCO 44.7 s), and a sign-off ran it 9 times plus 3 times for the
+planted fault, about 17.6 CPU-minutes. Now a sign-off runs the fit bench 3 times (41 to 43 s),
+the model bench 6 times (38 to 46 s) and the fault's fit 3 times, about 8.4 CPU-minutes.
 
-| corner | VDD (V) | error at 1.35 / 1.8 / 2.4 V | error_pct | model gain (MHz/V) |
+The committed sets against the transistors, from the model bench of the run above on the
+extracted core (mirror, delay, tcap and schmitt extracted, the other cells from their schematics):
+
+| corner | VDD (V) | error at 1.35 / 1.8 / 2.4 V | error_pct | model gain at the corner's supply (MHz/V) |
 |---|---|---|---|---|
-| tt | 3.0 | -0.61 / +0.82 / -0.33 % | 0.82 | 15.26 |
-| tt | 3.3 | -0.69 / +0.51 / -0.37 % | 0.69 | 14.23 |
-| tt | 3.6 | -0.60 / +0.55 / -0.05 % | 0.60 | 13.33 |
-| slow | 3.0 | -0.65 / +0.92 / -0.37 % | 0.92 | 12.55 |
-| slow | 3.6 | -0.61 / +0.55 / -0.05 % | 0.61 | 10.97 |
-| fast | 3.0 | -0.60 / +0.86 / -0.40 % | 0.86 | 18.38 |
-| fast | 3.6 | -0.61 / +0.60 / -0.08 % | 0.61 | 16.07 |
+| tt | 3.0 | -0.61 / +0.83 / -0.33 % | 0.82 | 14.23 (3.3 V) |
+| tt | 3.6 | -0.60 / +0.55 / -0.04 % | 0.60 | |
+| slow | 3.0 | -0.66 / +0.92 / -0.39 % | 0.92 | 12.55 |
+| slow | 3.6 | -0.61 / +0.56 / -0.05 % | 0.61 | |
+| fast | 3.0 | -0.60 / +0.87 / -0.40 % | 0.86 | |
+| fast | 3.6 | -0.61 / +0.59 / -0.08 % | 0.61 | 16.07 |
 
-These come from the model bench of `runs/full`, the clean-clone CI run, on the extracted core
-(mirror, delay, tcap and schmitt extracted, the other cells from their schematics). The tt row
-at 3.3 V, between the fit's supplies, is the run for the model_gain row at tt's own supply.
-`make model-sweep` (outside CI) runs the bench at each corner and both supply ends and then
-sweeps the model alone from 1.2 to 2.4 V in 10 mV steps, one ngspice run per corner and
-supply. It records the frequency against Vctl and a table of the model's line there. The sweep
-in `runs/model-sweep` was recorded before the pass device carried I0, whose fitted offsets were
-0.687 to 0.706 uA against 0.678 to 0.693 uA now.
+Below Vref the model follows the kink. At the slow corner and 3.0 V the transistors give
+0.2539 MHz at 0, 0.6 and 1.1 V alike, and the committed slow set gives 0.2425 MHz, 4.5 % low
+(`signoff sim records/model_below.toml model_below --corner slow --at vdd=3.0`). The set without
+the kink gave 0.377 MHz at 0.6 V. The ratio of the floor to f at 1.2 V is 0.642 in the model and
+0.648 in the transistors, so most of the error is the one the model already has at the low end
+above the kink: at 1.2 V it gives 0.3775 MHz against the tune bench's 0.3922 MHz (slow, 3.0 V,
+`runs/full`), 3.8 % low. ct_dv and td are fitted from ring currents of 5 to 36 uA, and at the
+0.4 to 0.7 uA of the low end the ramps run closer to their DC current than at the fit's points.
+
+`make model-sweep` (outside CI) runs `records/model_below.toml`, which holds each committed set to
+the whole VCO at 0, 0.6 and 1.1 V at each corner and supply end, and then sweeps the model alone
+from 0 to 2.4 V (50 mV steps below 1.2 V, 10 mV above), one ngspice run per corner and supply. It records the frequency
+against Vctl, the model's line from 1.2 V up and the comparison below Vref in `runs/model-sweep`.
 
 The model leaves out these effects:
 - The whole VCO's first edge after release is later than the model's (0.46 against 0.06 us at
   2.4 V, tt at 3.0 V), because the OTA, the bias and the control node wake with it. first_ramp
   only holds the ring step's own start.
 - The duty cycle is exactly 50 % and the supply current is not modelled.
+- Below the kink VREF sources (offset - floor) / (gain rvtoi), 0.245 uA at tt, against the bias's
+  I0 of 0.208 uA in the transistors.
 - offset holds for the 10 uA reference, and each corner needs its own fit.
 - The supply lines are straight and fitted at the ends of the range.
 
@@ -301,7 +348,8 @@ These targets run outside CI and record their results under `runs/`:
 | `make crossings` | `runs/crossings`, each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make curve` | `runs/curve`, the whole VCO from Vctl = 0 V to VDD at each corner's supply (`records/curve.toml`) |
 | `make pd-entry` | `runs/pd-entry`, OUT when PD rises inside a high pulse (`records/pd_entry.toml`) |
-| `make model-sweep` | `runs/model-sweep`, the model's line from 1.2 to 2.4 V in 10 mV steps at each corner and supply end |
+| `make model-corners` | `model/corners/CORNER.spice`, the committed parameter set of each corner, from a fresh fit |
+| `make model-sweep` | `runs/model-sweep`, the committed sets against the whole VCO below Vref, and the model from 0 to 2.4 V, at each corner and supply end |
 | `make record RUN=NAME` | `runs/NAME`, the tables and points of the last whole sign-off run |
 | `make plots` | the datasheet's plots in `doc/`, from `runs/full` and `runs/curve` |
 
