@@ -242,8 +242,8 @@ Below Vref the model follows the kink. At the slow corner and 3.0 V the transist
 the kink gave 0.377 MHz at 0.6 V. The ratio of the floor to f at 1.2 V is 0.642 in the model and
 0.648 in the transistors, so most of the error is the one the model already has at the low end
 above the kink: at 1.2 V it gives 0.3775 MHz against the tune bench's 0.3922 MHz (slow, 3.0 V,
-`runs/full`), 3.8 % low. ct_dv and td are fitted from ring currents of 5 to 36 uA, and at the
-0.4 to 0.7 uA of the low end the ramps run closer to their DC current than at the fit's points.
+`runs/full`), 3.8 % low. ct_dv and td are fitted from ring currents of 5 to 36 uA, so they are
+carried out to the 0.4 to 0.7 uA of the low end, which no ring point covers.
 
 `make model-sweep` (outside CI) runs `records/model_below.toml`, which holds each committed set to
 the whole VCO at 0, 0.6 and 1.1 V at each corner and supply end, and then sweeps the model alone
