@@ -236,14 +236,15 @@ extracted core (mirror, delay, tcap and schmitt extracted, the other cells from 
 | fast | 3.0 | -0.60 / +0.87 / -0.40 % | 0.86 | |
 | fast | 3.6 | -0.61 / +0.59 / -0.08 % | 0.61 | 16.07 |
 
-Below Vref the model follows the kink. At the slow corner and 3.0 V the transistors give
-0.2539 MHz at 0, 0.6 and 1.1 V alike, and the committed slow set gives 0.2425 MHz, 4.5 % low
-(`signoff sim records/model_below.toml model_below --corner slow --at vdd=3.0`). The set without
-the kink gave 0.377 MHz at 0.6 V. The ratio of the floor to f at 1.2 V is 0.642 in the model and
-0.648 in the transistors, so most of the error is the one the model already has at the low end
-above the kink: at 1.2 V it gives 0.3775 MHz against the tune bench's 0.3922 MHz (slow, 3.0 V,
-`runs/full`), 3.8 % low. ct_dv and td are fitted from ring currents of 5 to 36 uA, so they are
-carried out to the 0.4 to 0.7 uA of the low end, which no ring point covers.
+Below Vref the model follows the kink, but runs low. `make model-sweep` held each committed set
+to the whole VCO at 0, 0.6 and 1.1 V (`runs/model-sweep`): the model is 1.9 to 4.5 % below the
+transistors, and misses 3 % at tt (3.06 %) and slow (4.49 %) at 3.0 V. At the slow corner and
+3.0 V the transistors give 0.2539 MHz at all three points and the slow set 0.2425 MHz, where the
+set without the kink gave 0.377 MHz at 0.6 V. The ratio of the floor to f at 1.2 V is 0.642 in
+the model and 0.648 in the transistors, so most of the error is the one the model already has at
+the low end above the kink: at 1.2 V it gives 0.3775 MHz against the tune bench's 0.3922 MHz
+(slow, 3.0 V, `runs/full`), 3.8 % low. ct_dv and td are fitted from ring currents of 5 to 36 uA,
+so they are carried out to the 0.4 to 0.7 uA of the low end, which no ring point covers.
 
 `make model-sweep` (outside CI) runs `records/model_below.toml`, which holds each committed set to
 the whole VCO at 0, 0.6 and 1.1 V at each corner and supply end, and then sweeps the model alone
