@@ -409,3 +409,139 @@ Change A of this plan is built, and the loop bench now holds the V-to-I phase ma
 well. Change B was built with the fixes above and met its rows, but it is not in the product yet
 (design failures, "Schmitt trigger on a regulated rail kept out of the product"), so the rail
 rows named in the last column do not run yet.
+
+Review of the drawn core
+------------------------
+
+The landed project with the drawn core was tried on clean clones as its users would try it: a
+newcomer running the README's first command, a system designer using the model, a test engineer
+setting count limits, and one reviewer reading netlists, layout scripts and benches and
+confirming each case by the shortest simulation on the extracted core. The numbers below are
+those of the review's own table, "Design review of the architecture", section "Review of the
+drawn core". The last two columns say what the design does now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 26 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 16
+     - serious
+     - The README's first command, ``make``, stopped on a fresh clone after 22 s because the
+       tuning target did not depend on the compiled model.
+     - The tuning target depends on the model, and ``.ci/run`` runs ``make`` on the clean
+       checkout before the test command.
+     - ``.ci/run``
+   * - 17
+     - serious
+     - The model took VDD only for the OUT level: the fast set was 13.6 to 16.8 % below the
+       transistors at 3.0 V, and the typical set 7 to 9 % off at both supply ends.
+     - Gain, offset, Ct dV and the loop delay are straight lines in VDD, one parameter set a
+       process corner, held to the transistors at both supply ends.
+     - model_agreement at 3.0 and 3.6 V
+   * - 18
+     - moderate
+     - The highest gain, 19.43 MHz/V at ff, -40 C, 3.0 V (bcs), sat at a crossing that no row
+       held.
+     - Project rows hold gain, f(2.4 V) and linearity at that crossing.
+     - gain_fast_cold, f_high_fast_cold, linearity_fast_cold
+   * - 19
+     - serious
+     - PD acts at once, so a PD edge 1 ns after a rising OUT edge left a 4.78 ns runt against a
+       52.5 ns pulse (tt, 1.8 V).
+     - Not mended yet. The chain still cuts the pulse, as ``runs/pd-entry`` records. Whole-pulse
+       entry is planned before the chain is drawn.
+     - ``runs/pd-entry`` (record only)
+   * - 20
+     - moderate
+     - The bias cell grounds IBIAS in power-down, so the 10 uA reference keeps flowing, while the
+       2.9 nA power-down figure counts VDD only.
+     - Not mended yet. The sleep bench still prints the VDD current alone, and the datasheet
+       does not yet say that the reference must be turned off with PD.
+     - none yet
+   * - 21
+     - moderate
+     - Count limits from the three locked corners fail good parts (the ff, -40 C, 3.0 V part
+       counts 382.6 against HI = 375, a fast seed meets HI at 1.2 V) and accept incomplete,
+       duplicated or non-finite input.
+     - Not mended yet. The count-limit tool is unchanged, and its limits hold only for the
+       corners it reads.
+     - none yet
+   * - 22
+     - minor
+     - A script typed out the mirror's schematic, against the hand-drawn leaf cells of the rest.
+     - Not mended yet. ``xschem/mirror_sch.py`` is still in the tree.
+     - none yet
+   * - 23
+     - minor
+     - The datasheet lacks LCLK in its pin table, mixes the counter's pins with the macro's, and
+       has no absolute maximum ratings, sequencing, VCTL input data, VREF impedance, outline,
+       symbol or jitter, and its plots carry unlabelled limit lines.
+     - Partly mended: every figure now names its run, and every plot is made again from its run
+       by ``make plots``. The rest is open.
+     - reading
+   * - 24
+     - moderate
+     - At Vctl = 1.2 V the V-to-I loop carried almost no current and X crept for 10 to 13 us,
+       so f(1.2 V) stepped by about 5 % inside the 16 us records.
+     - The pass device carries Iv + I0 (the bias change in the design failure "Slow settling
+       at Vctl = Vref"), and every frequency comes from periods that must agree within 0.2 %.
+     - tune and mismatch benches, settled-period check
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer read the plan's section "Beyond the specification" with the specification and the
+landed design, by hand arithmetic and a few short runs of single kit devices and the landed
+Schmitt cell. The plan first offered the new threshold as a second mode selected by a pin, fed
+from an NMOS follower. The numbers are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 26 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - serious
+     - An sg13_hv NMOS follower (40/1 um, 20 uA) with its gate at VDD gives VS = 1.82 to 1.98 V
+       at 3.0 V and 2.33 to 2.49 V at 3.6 V, so VS would follow VDD one for one.
+     - The plan regulates VS on the loaded node with a PMOS pass device or a flipped-voltage
+       follower. The rail is not in the product yet.
+     - pushing and tuning rows at 3.0 V, once the rail is in
+   * - 26
+     - serious
+     - The trigger draws 45 to 70 uA just below its upper threshold on a 2.4 V rail, so no
+       decoupling holds VS over a ramp, and 1 to 2 ns more loop delay takes linearity at fast,
+       3.6 V from 2.17 % towards 4 %.
+     - The plan keeps a regulated loaded rail with an error of at most 1 % of dV and budgets the
+       loop delay against linearity. The rail is not in the product yet.
+     - linearity rows, rail bench
+   * - 27
+     - moderate
+     - With the supply term gone, R times Ct alone spreads 1.46 to 1.49 and the hysteresis
+       adds 1.03 to 1.075, so a gain spread of 1.55 cannot be met.
+     - The plan's target is 11 to 18.2 MHz/V (a spread of 1.65).
+     - project gain rows, once the rail is in
+   * - 28
+     - moderate
+     - A mode pin changed under PD moves the lower threshold and cuts the last pulse, and with
+       the rail collapsed in PD the level shifter's node can float and OUT rise at 105 C.
+     - No mode pin: the new threshold replaces the old, and OUT is held low on the VDD side in
+       power-down.
+     - sleep and last-pulse rows, once the rail is in
+   * - 29
+     - moderate
+     - A gain screen with limits from every corner passes a part outside the window at another
+       supply or temperature and cannot catch a part 10 % off, since R Ct alone spreads 20 %
+       untrimmed.
+     - Not mended yet. The plan maps the window to the tester's supply and temperature with the
+       records' factors as guard band and makes no claim on process spread.
+     - none yet

@@ -375,3 +375,33 @@ starts once and steps VCTL through its points, each measured after the V-to-I lo
 from a small step, and for the single-point benches a hold at a slow control voltage while VS
 settles, with the settling after the step measured at each corner. Until a measured CI with the
 rail stays under 150 CPU-minutes, the plain threshold stays the product.
+
+
+Model flat below the kink
+-------------------------
+
+The model held f at its value for Vctl = Vref all the way down to 0 V, while the transistors
+drop by about a third below Vref - I0 R, where the pass device turns off. With the slow set the
+model gave 0.377 MHz at 0.6 V against 0.254 MHz on the transistors (``signoff sim
+records/curve.toml curve --corner slow`` on commit 54c6c68, extracted core).
+
+*Cause.* The model rounded Vctl - Vref at zero, so Ic stayed at 3 I0 where the transistors fall
+to 2 I0.
+
+*Fix.* The model's Ic is a floor plus the pass device's share, which cannot go below zero, with
+the floor fitted from a V-to-I sweep that starts at 0 V. The fitted floor is 0.63 to 0.64 of the
+offset rather than 2/3, because the offset is the line's value at Vref.
+
+Model low at the bottom of its range
+------------------------------------
+
+With the kink in, the committed sets run 1.9 to 4.5 % slower than the transistors from 0 to
+1.1 V (``runs/model-sweep``, the records/model_below.toml run, extracted core), and 3.8 % slow at
+1.2 V at slow, 3.0 V. The model rows at 1.35, 1.8 and 2.4 V are met with 0.92 % at worst.
+
+*Cause, not confirmed by a run.* ct_dv and td are fitted from ring runs at 5 to 36 uA and
+extrapolated to the 0.4 to 0.7 uA of the low end, where the charge lost at each switch-on and
+the trigger's own current weigh more.
+
+*Fix, not yet done.* A ring point near the floor current, with a period law that allows for
+it. Until then the datasheet gives the model's error below 1.35 V as measured.
