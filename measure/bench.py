@@ -11,7 +11,7 @@ from .linear import line_fit
 from .loop import phase_margin
 from .ramp import ramp_loss
 from .waveform import average_current, crossings, first_edge, oscillation, release_time, settling, window_mean
-from .wrdata import MeasureError, read_response, read_transient
+from .wrdata import MeasureError, read_columns, read_response, read_transient
 
 MEGA = 1e6
 TUNE_CONTROLS = [1.2 + 0.15 * step for step in range(9)]
@@ -19,6 +19,7 @@ PUSH_STEP = 0.1  # V
 SAME_VOLTAGE = 1e-6  # V, for matching file names against options
 STUCK_WINDOW = 1e-6  # s
 FOLD_RESOLUTION = 1e-4  # share of the frequency below which a drop is measurement noise
+TUNE_TOP = 2.4  # V, top of the tuning range
 
 
 # HELPERS
@@ -313,6 +314,52 @@ def bench_cosim(args):
     ]
 
 
+def bench_vref(args):
+    path = args.dir / "vref.txt"
+    data = read_columns(path, 10)
+    control = data[0]
+    with about(path):
+        for scale in data[2::2]:
+            if not np.array_equal(scale, control):
+                raise MeasureError("sweep columns disagree")
+        if control.size < 3 or np.any(np.diff(control) <= 0):
+            raise MeasureError("Vctl does not rise from point to point")
+        forced, vdd, sink, charge, idd = data[1::2]
+        vdd = supply(vdd)
+
+        points = list(zip(control, range(control.size)))
+        top, middle = match(points, vdd), match(points, TUNE_TOP)
+        if top is None or top[1] != control.size - 1:
+            raise MeasureError(f"the sweep does not end at VDD = {vdd:.4g} V")
+        if middle is None:
+            raise MeasureError(f"no point at Vctl = {TUNE_TOP:g} V")
+        top, middle = top[1], middle[1]
+        if sink[middle] <= 0:
+            raise MeasureError(f"VREF takes {sink[middle]:.6g} A at {TUNE_TOP:g} V, a sink is expected")
+        positive(charge[middle], f"Ic at {TUNE_TOP:g} V")
+        positive(idd[top], "supply current at Vctl = VDD")
+
+    # Above the tuning range Ic must keep rising without a jump, so its largest drop and its
+    # largest step are printed beside the largest step inside the range.
+    step = np.diff(charge)
+    above = control[1:] > TUNE_TOP + SAME_VOLTAGE
+    drops = -step[above]
+    drops = drops[drops > FOLD_RESOLUTION * charge[1:][above]]
+    return [
+        f"# vctl {TUNE_TOP:g} V  X {forced[middle]:.4f} V  Ic {charge[middle] * MEGA:.5g} uA",
+        f"# vctl {vdd:g} V  X {forced[top]:.4f} V  Ic {charge[top] * MEGA:.5g} uA",
+        figure("sink_range_ua", sink[middle] * MEGA),
+        figure("sink_top_ua", sink[top] * MEGA),
+        figure("ratio", sink[top] / sink[middle]),
+        figure("sink_max_ua", sink.max() * MEGA),
+        figure("ic_range_ua", charge[middle] * MEGA),
+        figure("ic_top_ua", charge[top] * MEGA),
+        figure("ic_drop_ua", drops.max() * MEGA if drops.size else 0.0),
+        figure("ic_step_range_ua", step[~above].max() * MEGA),
+        figure("ic_step_above_ua", step[above].max() * MEGA),
+        figure("idd_top_ua", idd[top] * MEGA),
+    ]
+
 BENCHES = {
     "osc": bench_osc,
     "tune": bench_tune,
@@ -326,6 +373,7 @@ BENCHES = {
     "ramp": bench_ramp,
     "cosim": bench_cosim,
     "curve": bench_curve,
+    "vref": bench_vref,
 }
 
 

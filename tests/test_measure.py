@@ -576,3 +576,71 @@ def test_curve_fold_back(tmp_path):
 
 def test_curve_refuses_a_missing_record(tmp_path):
     assert_fails(run("curve", tmp_path))
+
+
+# CURRENT INTO VREF ABOVE THE TUNING RANGE
+
+def write_vref(path, top=3.3, clamp=2.6, step=0.025, sink_offset=0.0):
+    control = np.round(np.arange(0, top + step / 2, step), 6)
+    forced = np.minimum(control, clamp)
+    sink = (forced - 1.2) / 35e3 + sink_offset
+    charge = 0.6e-6 + np.maximum(forced - 1.2, 0) / 35e3
+    idd = 100e-6 + 2 * charge
+    columns = []
+    for vector in (forced, np.full_like(control, top), sink, charge, idd):
+        columns += [control, vector]
+    np.savetxt(path / "vref.txt", np.column_stack(columns), fmt="%.12e")
+    return control, sink, charge
+
+
+def test_cli_vref_clamped(tmp_path):
+    write_vref(tmp_path)
+    values = figures(run("vref", tmp_path))
+    assert values["sink_range_ua"] == pytest.approx(1.2 / 35e3 * 1e6, rel=1e-5)
+    assert values["sink_top_ua"] == pytest.approx(1.4 / 35e3 * 1e6, rel=1e-5)
+    assert values["ratio"] == pytest.approx(1.4 / 1.2, rel=1e-5)
+    assert values["sink_max_ua"] == pytest.approx(values["sink_top_ua"], rel=1e-5)
+    assert values["ic_drop_ua"] == 0
+    assert values["ic_step_range_ua"] == pytest.approx(0.025 / 35e3 * 1e6, rel=1e-3)
+    assert values["idd_top_ua"] == pytest.approx(100 + 2 * (0.6 + 1.4 / 35e3 * 1e6), rel=1e-5)
+
+
+def test_cli_vref_unclamped_ratio(tmp_path):
+    write_vref(tmp_path, top=3.6, clamp=10)
+    assert figures(run("vref", tmp_path))["ratio"] == pytest.approx(2.4 / 1.2, rel=1e-5)
+
+
+@pytest.mark.parametrize("peak_at_top", [True, False])
+def test_cli_vref_largest_sink(tmp_path, peak_at_top):
+    control, sink, charge = write_vref(tmp_path)
+    data = np.loadtxt(tmp_path / "vref.txt")
+    peak = 60e-6
+    data[-1 if peak_at_top else 100, 5] = peak
+    np.savetxt(tmp_path / "vref.txt", data, fmt="%.12e")
+    assert figures(run("vref", tmp_path))["sink_max_ua"] == pytest.approx(60, rel=1e-5)
+
+
+def test_cli_vref_drop_above_range(tmp_path):
+    write_vref(tmp_path)
+    data = np.loadtxt(tmp_path / "vref.txt")
+    data[-3, 7] -= 2e-6
+    np.savetxt(tmp_path / "vref.txt", data, fmt="%.12e")
+    assert figures(run("vref", tmp_path))["ic_drop_ua"] == pytest.approx(2, rel=1e-5)
+
+
+def test_cli_vref_refuses_bad_records(tmp_path):
+    assert_fails(run("vref", tmp_path))
+
+    write_vref(tmp_path, top=2.3)
+    assert_fails(run("vref", tmp_path))
+
+    write_vref(tmp_path)
+    data = np.loadtxt(tmp_path / "vref.txt")
+    np.savetxt(tmp_path / "vref.txt", data[:-1], fmt="%.12e")
+    assert_fails(run("vref", tmp_path))
+
+    write_vref(tmp_path, sink_offset=-50e-6)
+    assert_fails(run("vref", tmp_path))
+
+    (tmp_path / "vref.txt").write_text("0 1.2 0 3.3\nnot numbers at all\n")
+    assert_fails(run("vref", tmp_path))

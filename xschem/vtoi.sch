@@ -17,24 +17,34 @@ N 140 -300 140 -200 {lab=D1}
 N 20 -270 20 -200 {lab=D1}
 N 20 -200 140 -200 {lab=D1}
 N 20 -200 20 -130 {lab=D1}
-N -240 -100 -20 -100 {lab=FB}
+N -60 -100 -20 -100 {lab=VCL}
 N 20 -100 100 -100 {lab=VSS}
-N 360 -100 460 -100 {lab=VCTL}
+N 360 -100 420 -100 {lab=VCL}
 N 320 -100 240 -100 {lab=VSS}
+N 20 -70 20 -10 {lab=D6}
+N -240 20 -20 20 {lab=FB}
+N 20 20 100 20 {lab=VSS}
+N 140 -200 140 -70 {lab=D1}
+N 80 -40 100 -40 {lab=FB}
+N 140 -40 180 -40 {lab=VSS}
+N 140 -10 320 -10 {lab=D2}
+N 320 -70 320 -10 {lab=D2}
+N 360 20 460 20 {lab=VCTL}
+N 320 20 240 20 {lab=VSS}
 N 320 -270 320 -200 {lab=G}
 N 320 -200 320 -130 {lab=G}
 N 320 -200 760 -200 {lab=G}
 N 760 -200 820 -200 {lab=G}
 N 820 -200 1340 -200 {lab=G}
-N 20 -70 20 -20 {lab=TAIL}
-N 20 -20 170 -20 {lab=TAIL}
-N 170 -20 320 -20 {lab=TAIL}
-N 320 -20 320 -70 {lab=TAIL}
-N 170 -20 170 30 {lab=TAIL}
-N -240 60 130 60 {lab=NB}
-N 170 60 250 60 {lab=VSS}
-N 170 90 170 200 {lab=VSS}
-N -240 200 170 200 {lab=VSS}
+N 20 50 20 100 {lab=TAIL}
+N 20 100 170 100 {lab=TAIL}
+N 170 100 320 100 {lab=TAIL}
+N 320 100 320 50 {lab=TAIL}
+N 170 100 170 150 {lab=TAIL}
+N -240 180 130 180 {lab=NB}
+N 170 180 250 180 {lab=VSS}
+N 170 210 170 320 {lab=VSS}
+N -240 320 170 320 {lab=VSS}
 N 760 -200 760 -170 {lab=G}
 N 760 -110 760 -70 {lab=GZ}
 N 760 -10 760 20 {lab=VDD}
@@ -75,12 +85,16 @@ N 2400 -140 2700 -140 {lab=X}
 N 2110 -140 2110 -90 {lab=X}
 N 2110 -30 2110 40 {lab=VREF}
 T {ERROR AMPLIFIER} -200 -560 0 0 0.4 0.4 {}
-T {weak inversion at 3 uA, 32 um2 for offset} -80 -150 0 1 0.2 0.2 {}
-T {input pair, matched to M1} 400 -75 0 0 0.2 0.2 {}
+T {weak inversion at 2 uA, 32 um2 for offset} -80 -30 0 1 0.2 0.2 {}
+T {input pair, matched to M1} 400 45 0 0 0.2 0.2 {}
+T {cascode matched to M5, so VCL moves both drains alike} -80 -150 0 1 0.2 0.2 {}
+T {cascode, limits M2 to VCL above the range} 400 -85 0 0 0.2 0.2 {}
+T {clamp, steers M2's current to D1 once FB nears VCL,
+a quarter of M5 so it stays off at 2.4 V when hot} 200 -55 0 0 0.2 0.2 {}
 T {mirror load, 32 um2 for offset} -120 -315 0 1 0.2 0.2 {}
 T {mirror load, matched to M3} 470 -315 0 0 0.2 0.2 {}
-T {6 uA tail, sets slew at MP gate} 320 45 0 0 0.2 0.2 {}
-T {not used, MPD takes PDB} -220 125 0 0 0.2 0.2 {}
+T {3.8 uA tail, sets slew at MP gate} 320 165 0 0 0.2 0.2 {}
+T {not used, MPD takes PDB} -220 245 0 0 0.2 0.2 {}
 T {COMPENSATION} 640 100 0 0 0.4 0.4 {}
 T {1.35 pF to VDD, dominant pole at MP gate} 870 -155 0 0 0.2 0.2 {}
 T {5 kOhm zero near crossover, 75 deg at slow} 870 -55 0 0 0.2 0.2 {}
@@ -94,21 +108,24 @@ T {MP self-cascode top, unit 2} 2480 -235 0 0 0.2 0.2 {}
 T {MP self-cascode bottom, unit 2} 2480 -375 0 0 0.2 0.2 {}
 T {LOOP RESISTOR} 2000 120 0 0 0.4 0.4 {}
 T {35 kOhm centers K at 14 MHz/V} 2080 -75 0 1 0.2 0.2 {}
-C {ipin.sym} 460 -100 0 1 {name=p1 lab=VCTL}
+C {ipin.sym} 460 20 0 1 {name=p1 lab=VCTL}
 C {ipin.sym} 2110 40 3 0 {name=p2 lab=VREF}
 C {opin.sym} 2700 -140 0 0 {name=p3 lab=X}
-C {ipin.sym} -240 -100 0 0 {name=p4 lab=FB}
-C {ipin.sym} -240 60 0 0 {name=p5 lab=NB}
+C {ipin.sym} -240 20 0 0 {name=p4 lab=FB}
+C {ipin.sym} -240 180 0 0 {name=p5 lab=NB}
 C {opin.sym} 1380 -100 1 0 {name=p6 lab=IV}
-C {ipin.sym} -240 140 0 0 {name=p7 lab=PD}
+C {ipin.sym} -240 260 0 0 {name=p7 lab=PD}
 C {ipin.sym} 960 -300 0 1 {name=p8 lab=PDB}
 C {iopin.sym} -240 -420 0 1 {name=p9 lab=VDD}
-C {iopin.sym} -240 200 0 1 {name=p10 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 1 {name=M2 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {iopin.sym} -240 320 0 1 {name=p10 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 20 0 0 {name=M1 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 1 {name=M2 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M6 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 1 {name=M5 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -40 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 0 1 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 60 0 0 {name=MT l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 180 0 0 {name=MT l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 760 -140 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -220 0 0 {name=MPA1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -360 0 0 {name=MPB1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -121,7 +138,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -220 0 1 {name=MPA2 l=0.5u w=20u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -360 0 1 {name=MPB2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 80 -200 0 0 {name=p11 lab=D1}
 C {lab_wire.sym} 420 -200 0 0 {name=p12 lab=G}
-C {lab_wire.sym} 90 -20 0 0 {name=p13 lab=TAIL}
+C {lab_wire.sym} 90 100 0 0 {name=p13 lab=TAIL}
+C {lab_wire.sym} 20 -40 0 0 {name=p33 lab=D6}
+C {lab_wire.sym} 230 -10 0 0 {name=p34 lab=D2}
 C {lab_wire.sym} 760 -105 3 0 {name=p14 lab=GZ}
 C {lab_wire.sym} 1380 -315 3 0 {name=p15 lab=S2}
 C {lab_wire.sym} 2100 -290 0 0 {name=p16 lab=S1}
@@ -129,7 +148,13 @@ C {lab_pin.sym} -60 -300 0 0 {name=p17 lab=VDD}
 C {lab_pin.sym} 400 -300 0 1 {name=p18 lab=VDD}
 C {lab_pin.sym} 100 -100 0 1 {name=p19 lab=VSS}
 C {lab_pin.sym} 240 -100 0 0 {name=p20 lab=VSS}
-C {lab_pin.sym} 250 60 0 1 {name=p21 lab=VSS}
+C {lab_pin.sym} 250 180 0 1 {name=p21 lab=VSS}
+C {lab_pin.sym} -60 -100 0 0 {name=p35 lab=VCL}
+C {lab_pin.sym} 420 -100 0 1 {name=p36 lab=VCL}
+C {lab_pin.sym} 100 20 0 1 {name=p37 lab=VSS}
+C {lab_pin.sym} 240 20 0 0 {name=p38 lab=VSS}
+C {lab_pin.sym} 80 -40 0 0 {name=p39 lab=FB}
+C {lab_pin.sym} 180 -40 0 1 {name=p40 lab=VSS}
 C {lab_pin.sym} 740 -300 0 0 {name=p22 lab=VDD}
 C {lab_pin.sym} 760 20 0 1 {name=p32 lab=VDD}
 C {lab_pin.sym} 1380 -420 0 1 {name=p23 lab=VDD}
@@ -141,3 +166,72 @@ C {lab_pin.sym} 1900 -220 0 1 {name=p28 lab=VDD}
 C {lab_pin.sym} 2400 -420 0 0 {name=p29 lab=VDD}
 C {lab_pin.sym} 2320 -360 0 0 {name=p30 lab=VDD}
 C {lab_pin.sym} 2320 -220 0 0 {name=p31 lab=VDD}
+N 780 300 780 270 {lab=VDD}
+N 780 330 830 330 {lab=VDD}
+N 740 330 700 330 {lab=PB}
+N 700 330 700 380 {lab=PB}
+N 700 380 780 380 {lab=PB}
+N 780 360 780 380 {lab=PB}
+N 780 380 780 410 {lab=PB}
+N 780 380 880 380 {lab=PB}
+N 880 380 880 330 {lab=PB}
+N 880 330 940 330 {lab=PB}
+N 980 300 980 270 {lab=VDD}
+N 980 330 1030 330 {lab=VDD}
+N 980 360 980 420 {lab=VCL}
+N 1120 300 1120 270 {lab=VDD}
+N 1120 330 1170 330 {lab=VDD}
+N 1060 330 1080 330 {lab=PDB}
+N 1120 360 1120 420 {lab=VCL}
+N 940 420 980 420 {lab=VCL}
+N 980 420 1120 420 {lab=VCL}
+N 1120 420 1200 420 {lab=VCL}
+N 980 420 980 450 {lab=VCL}
+N 940 420 940 480 {lab=VCL}
+N 980 480 1030 480 {lab=VSS}
+N 980 510 980 540 {lab=RS}
+N 900 570 940 570 {lab=PDB}
+N 980 570 1030 570 {lab=VSS}
+N 980 600 980 630 {lab=VREF}
+N 700 440 740 440 {lab=PDB}
+N 780 440 830 440 {lab=VSS}
+N 780 470 780 500 {lab=RB}
+N 700 530 740 530 {lab=VREF}
+N 780 530 830 530 {lab=VSS}
+N 780 560 780 590 {lab=VSS}
+T {CLAMP REFERENCE} 640 200 0 0 0.4 0.4 {}
+T {mirror diode, matched to MPC} 690 315 0 1 0.2 0.2 {}
+T {PD cuts the reference current} 690 425 0 1 0.2 0.2 {}
+T {reference, VREF on its gate, long for matching to MRA} 690 515 0 1 0.2 0.2 {}
+T {0.7 of the reference into MRA, sets VCL near 2.62 V} 1040 375 0 0 0.2 0.2 {}
+T {PD holds VCL at VDD, so the OTA wakes unclamped} 1180 300 0 0 0.2 0.2 {}
+T {matched to MRB but sourced on VREF: VCL = 2 VREF plus its
+body effect (0.28 to 0.32 V), less 0.07 V for 0.7 of the current} 1040 465 0 0 0.2 0.2 {}
+T {PD cuts MRA off VREF} 1040 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 330 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 330 0 0 {name=MPC l=4u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 330 0 0 {name=MRH l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 440 0 0 {name=MRS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 530 0 0 {name=MRB l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=MRA l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 570 0 0 {name=MRS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 780 490 0 0 {name=p41 lab=RB}
+C {lab_wire.sym} 980 530 0 0 {name=p42 lab=RS}
+C {lab_wire.sym} 830 380 0 0 {name=p43 lab=PB}
+C {lab_pin.sym} 780 270 0 1 {name=p44 lab=VDD}
+C {lab_pin.sym} 830 330 0 1 {name=p45 lab=VDD}
+C {lab_pin.sym} 980 270 0 1 {name=p46 lab=VDD}
+C {lab_pin.sym} 1030 330 0 1 {name=p47 lab=VDD}
+C {lab_pin.sym} 1120 270 0 1 {name=p48 lab=VDD}
+C {lab_pin.sym} 1170 330 0 1 {name=p49 lab=VDD}
+C {lab_pin.sym} 1060 330 0 0 {name=p50 lab=PDB}
+C {lab_pin.sym} 1200 420 0 1 {name=p51 lab=VCL}
+C {lab_pin.sym} 1030 480 0 1 {name=p52 lab=VSS}
+C {lab_pin.sym} 900 570 0 0 {name=p53 lab=PDB}
+C {lab_pin.sym} 1030 570 0 1 {name=p54 lab=VSS}
+C {lab_pin.sym} 980 630 0 1 {name=p55 lab=VREF}
+C {lab_pin.sym} 700 440 0 0 {name=p56 lab=PDB}
+C {lab_pin.sym} 830 440 0 1 {name=p57 lab=VSS}
+C {lab_pin.sym} 700 530 0 0 {name=p58 lab=VREF}
+C {lab_pin.sym} 830 530 0 1 {name=p59 lab=VSS}
+C {lab_pin.sym} 780 590 0 1 {name=p60 lab=VSS}
