@@ -339,13 +339,26 @@ def bench_vref(args):
         positive(charge[middle], f"Ic at {TUNE_TOP:g} V")
         positive(idd[top], "supply current at Vctl = VDD")
 
+    # clamp loop, at least two points above the range, each with a unity-gain crossing
+    loops = sweep(args.dir, "clamp")
+    if len(loops) < 2:
+        raise MeasureError(f"{args.dir}: {len(loops)} clamp loop files, two expected")
+    lines, margins = [], []
+    for point, loop_path in loops:
+        with about(loop_path):
+            result = phase_margin(*read_response(loop_path))
+            if result is None:
+                raise MeasureError("|T| is below unity at every frequency, a crossing is required")
+        margins.append(result.margin_deg)
+        lines.append(f"# clamp at vctl {point:.3f} V  unity gain {result.frequency:.6g} Hz  phase margin {result.margin_deg:.4g} deg")
+
     # Above the tuning range Ic must keep rising without a jump, so its largest drop and its
     # largest step are printed beside the largest step inside the range.
     step = np.diff(charge)
     above = control[1:] > TUNE_TOP + SAME_VOLTAGE
     drops = -step[above]
     drops = drops[drops > FOLD_RESOLUTION * charge[1:][above]]
-    return [
+    return lines + [
         f"# vctl {TUNE_TOP:g} V  X {forced[middle]:.4f} V  Ic {charge[middle] * MEGA:.5g} uA",
         f"# vctl {vdd:g} V  X {forced[top]:.4f} V  Ic {charge[top] * MEGA:.5g} uA",
         figure("sink_range_ua", sink[middle] * MEGA),
@@ -358,6 +371,7 @@ def bench_vref(args):
         figure("ic_step_range_ua", step[~above].max() * MEGA),
         figure("ic_step_above_ua", step[above].max() * MEGA),
         figure("idd_top_ua", idd[top] * MEGA),
+        figure("clamp_phase_margin_deg", min(margins)),
     ]
 
 BENCHES = {

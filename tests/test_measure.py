@@ -580,7 +580,16 @@ def test_curve_refuses_a_missing_record(tmp_path):
 
 # CURRENT INTO VREF ABOVE THE TUNING RANGE
 
+def write_clamp_loops(path, margins=(65, 60)):
+    # second pole placed for the wanted margin at a 1 MHz unity-gain frequency
+    for control, margin in zip(["2.700", "3.300"], margins):
+        poles = [1.0, 1e6 / np.tan(np.radians(90 - margin))]
+        ratio = ratio_poles(FREQUENCY, 1, poles) / abs(ratio_poles(np.array([1e6]), 1, poles)[0])
+        write_loop(path / f"clamp_{control}.txt", FREQUENCY, ratio)
+
+
 def write_vref(path, top=3.3, clamp=2.6, step=0.025, sink_offset=0.0):
+    write_clamp_loops(path)
     control = np.round(np.arange(0, top + step / 2, step), 6)
     forced = np.minimum(control, clamp)
     sink = (forced - 1.2) / 35e3 + sink_offset
@@ -603,6 +612,20 @@ def test_cli_vref_clamped(tmp_path):
     assert values["ic_drop_ua"] == 0
     assert values["ic_step_range_ua"] == pytest.approx(0.025 / 35e3 * 1e6, rel=1e-3)
     assert values["idd_top_ua"] == pytest.approx(100 + 2 * (0.6 + 1.4 / 35e3 * 1e6), rel=1e-5)
+    assert values["clamp_phase_margin_deg"] == pytest.approx(60, abs=0.3)
+
+
+@pytest.mark.parametrize("margins", [(50, 70), (70, 50)])
+def test_cli_vref_worst_clamp_margin(tmp_path, margins):
+    write_vref(tmp_path)
+    write_clamp_loops(tmp_path, margins)
+    assert figures(run("vref", tmp_path))["clamp_phase_margin_deg"] == pytest.approx(50, abs=0.3)
+
+
+def test_cli_vref_needs_both_clamp_points(tmp_path):
+    write_vref(tmp_path)
+    (tmp_path / "clamp_3.300.txt").unlink()
+    assert_fails(run("vref", tmp_path))
 
 
 def test_cli_vref_unclamped_ratio(tmp_path):

@@ -88,7 +88,7 @@ T {ERROR AMPLIFIER} -200 -560 0 0 0.4 0.4 {}
 T {weak inversion at 2 uA, 32 um2 for offset} -80 -30 0 1 0.2 0.2 {}
 T {input pair, matched to M1} 400 45 0 0 0.2 0.2 {}
 T {cascode matched to M5, so VCL moves both drains alike} -80 -150 0 1 0.2 0.2 {}
-T {cascode, limits M2 to VCL above the range} 400 -85 0 0 0.2 0.2 {}
+T {cascode, limits M2 to VCL above the range, short for a high pole at D2} 400 -85 0 0 0.2 0.2 {}
 T {clamp, steers M2's current to D1 once FB nears VCL,
 a quarter of M5 so it stays off at 2.4 V when hot} 200 -55 0 0 0.2 0.2 {}
 T {mirror load, 32 um2 for offset} -120 -315 0 1 0.2 0.2 {}
@@ -107,7 +107,8 @@ T {Iv copy bottom, one unit} 1530 -375 0 0 0.2 0.2 {}
 T {MP self-cascode top, unit 2} 2480 -235 0 0 0.2 0.2 {}
 T {MP self-cascode bottom, unit 2} 2480 -375 0 0 0.2 0.2 {}
 T {LOOP RESISTOR} 2000 120 0 0 0.4 0.4 {}
-T {35 kOhm centers K at 14 MHz/V} 2080 -75 0 1 0.2 0.2 {}
+T {35.8 kOhm, 139 um: equal margins for K
+at ff -40 C 3.0 V and ss 105 C 3.6 V} 2080 -75 0 1 0.2 0.2 {}
 C {ipin.sym} 460 20 0 1 {name=p1 lab=VCTL}
 C {ipin.sym} 2110 40 3 0 {name=p2 lab=VREF}
 C {opin.sym} 2700 -140 0 0 {name=p3 lab=X}
@@ -120,9 +121,9 @@ C {iopin.sym} -240 -420 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -240 320 0 1 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 20 0 0 {name=M1 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 20 0 1 {name=M2 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M6 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 1 {name=M5 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 -40 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M6 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 1 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -40 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 0 1 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 180 0 0 {name=MT l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -131,7 +132,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -220 0 0 {name=MPA1 l=0.5u w=20u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -360 0 0 {name=MPB1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -220 0 0 {name=MCA l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -360 0 0 {name=MCB l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2110 -60 0 0 {name=R w=1u l=134u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2110 -60 0 0 {name=R w=1u l=139u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MPD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=RZ w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -220 0 1 {name=MPA2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
