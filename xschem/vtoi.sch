@@ -97,7 +97,7 @@ T {3.8 uA tail, sets slew at MP gate} 320 165 0 0 0.2 0.2 {}
 T {not used, MPD takes PDB} -220 245 0 0 0.2 0.2 {}
 T {COMPENSATION} 640 100 0 0 0.4 0.4 {}
 T {1.35 pF to VDD, dominant pole at MP gate} 870 -155 0 0 0.2 0.2 {}
-T {5 kOhm zero near crossover, 75 deg at slow} 870 -55 0 0 0.2 0.2 {}
+T {5 kOhm zero near crossover, 66 deg or more at the three corners} 870 -55 0 0 0.2 0.2 {}
 T {PD holds MP gate at VDD} 870 -265 0 0 0.2 0.2 {}
 T {PASS DEVICE AND COPY} 760 -580 0 0 0.4 0.4 {}
 T {MP self-cascode top, unit 1 of 2, 40 uA at 0.6 V} 1970 -235 0 0 0.2 0.2 {}
