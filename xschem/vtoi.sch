@@ -203,18 +203,18 @@ N 780 560 780 590 {lab=VSS}
 T {CLAMP REFERENCE} 640 200 0 0 0.4 0.4 {}
 T {mirror diode, matched to MPC} 690 315 0 1 0.2 0.2 {}
 T {PD cuts the reference current} 690 425 0 1 0.2 0.2 {}
-T {reference, VREF on its gate, long for matching to MRA} 690 515 0 1 0.2 0.2 {}
-T {0.7 of the reference into MRA, sets VCL near 2.62 V} 1040 375 0 0 0.2 0.2 {}
+T {reference, VREF on its gate, short for about 1 uA so VCL settles by 0.6 us} 690 515 0 1 0.2 0.2 {}
+T {0.7 of the reference into MRA, holds VCL at 2.59 to 2.63 V} 1040 375 0 0 0.2 0.2 {}
 T {PD holds VCL at VDD, so the OTA wakes unclamped} 1180 300 0 0 0.2 0.2 {}
 T {matched to MRB but sourced on VREF: VCL = 2 VREF plus its
-body effect (0.28 to 0.32 V), less 0.07 V for 0.7 of the current} 1040 465 0 0 0.2 0.2 {}
+body effect (about 0.3 V at every corner), less about 0.1 V for 0.7 of the current} 1040 465 0 0 0.2 0.2 {}
 T {PD cuts MRA off VREF} 1040 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 330 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 330 0 0 {name=MPC l=4u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 330 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 330 0 0 {name=MPC l=2u w=2.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 330 0 0 {name=MRH l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 440 0 0 {name=MRS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 530 0 0 {name=MRB l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=MRA l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 530 0 0 {name=MRB l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 480 0 0 {name=MRA l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 570 0 0 {name=MRS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 780 490 0 0 {name=p41 lab=RB}
 C {lab_wire.sym} 980 530 0 0 {name=p42 lab=RS}
