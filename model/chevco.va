@@ -13,18 +13,18 @@ module chevco(VCTL, VREF, IBIAS, PD, TEST, OUT, LCLK, VDD, VDDL, VSS);
   // FITTED, defaults from the typical corner
   // Each of gain, offset, floor_share, ct_dv and td is its value at VDD = 3.3 V, and the
   // matching _vdd parameter is its change per volt of VDD as a share of that value.
-  (*type="instance"*) parameter real gain = 29.31e-6 from (0:inf);   // A/V, Ic per volt of Vctl - Vref
-  (*type="instance"*) parameter real gain_vdd = 0.0066;              // 1/V
-  (*type="instance"*) parameter real offset = 0.682e-6 from (0:inf); // A, Ic at Vctl = Vref
-  (*type="instance"*) parameter real offset_vdd = 0.0214;            // 1/V
-  (*type="instance"*) parameter real floor_share = 0.636 from (0:1); // Ic with the pass device off, share of offset
-  (*type="instance"*) parameter real floor_share_vdd = 0.0027;       // 1/V
+  (*type="instance"*) parameter real gain = 28.33e-6 from (0:inf);   // A/V, Ic per volt of Vctl - Vref
+  (*type="instance"*) parameter real gain_vdd = 0.0065;              // 1/V
+  (*type="instance"*) parameter real offset = 0.654e-6 from (0:inf); // A, Ic at Vctl = Vref
+  (*type="instance"*) parameter real offset_vdd = 0.0228;            // 1/V
+  (*type="instance"*) parameter real floor_share = 0.664 from (0:1); // Ic with the pass device off, share of offset
+  (*type="instance"*) parameter real floor_share_vdd = 0.0013;       // 1/V
   (*type="instance"*) parameter real ct_dv = 0.862e-12 from (0:inf); // C, Ct times the Schmitt hysteresis
-  (*type="instance"*) parameter real ct_dv_vdd = 0.32;               // 1/V
-  (*type="instance"*) parameter real td = 3.95e-9 from [0:inf);      // s, loop delay of each half period
-  (*type="instance"*) parameter real td_vdd = -0.224;                // 1/V
-  (*type="instance"*) parameter real first_ramp = 2.48 from (0:inf); // first ramp after PD release, in ramps
-  (*type="instance"*) parameter real rvtoi = 34.5e3 from (0:inf);    // Ohm, V-to-I resistor to VREF
+  (*type="instance"*) parameter real ct_dv_vdd = 0.321;               // 1/V
+  (*type="instance"*) parameter real td = 3.99e-9 from [0:inf);      // s, loop delay of each half period
+  (*type="instance"*) parameter real td_vdd = -0.228;                // 1/V
+  (*type="instance"*) parameter real first_ramp = 2.47 from (0:inf); // first ramp after PD release, in ramps
+  (*type="instance"*) parameter real rvtoi = 35.8e3 from (0:inf);    // Ohm, V-to-I resistor to VREF
 
   // PINS
   (*type="instance"*) parameter real rout = 1e3 from (0:inf);        // Ohm, OUT and LCLK drivers
