@@ -9,14 +9,16 @@
 * which still carries the start-up of the bias (0.18 % short in one slow sample). That edge comes
 * near 17 us at the slow corner and after 12.5 to 15 us at the fast corner. A sample slower
 * than the 24 us bound ends with too few edges and fails.
-* The step stays at 1 ns. At 2 ns one tuning run stopped with "timestep too small", at 3 ns one
-* sample did, and at 5 ns single periods jumped by 0.4 %.
+* The step is set by error control at trtol = 1 with a 20 ns ceiling, because a fixed 1 ns
+* ceiling at the default trtol spent most of its points on straight ramps, and a 20 ns ceiling
+* at the default trtol moved f by 0.86 %.
 .control
 save v(OUT) v(VDD)
 let threshold = @vhalf[dc]
 let bound = 24u
 stop when v(OUT) > $&threshold
-tran 1n $&bound 0 1n
+option trtol=1
+tran 1n $&bound 0 20n
 let rise = 1
 while rise < 5
   delete all
