@@ -5,55 +5,84 @@
 .param vctl=1.2 trel=0.05u
 .include benches/fixture.sp
 
-* Each run stops as soon as it holds the three periods that are measured. At 1.2 V these follow
-* the first period, which still carries the start-up of the bias, and the fifth rising OUT
-* edge comes near 17 us at the slow corner with 3.6 V. From 1.35 V up they follow a 0.15 us wait
-* after the first edge, by which the periods have settled within 0.01 % at every corner. The
-* bounds only end a ring that runs too slowly, which then fails for want of edges.
-* The 1.2 V point keeps steps of up to 1 ns. At 2 ns one run stopped with "timestep too small",
-* and at 5 ns single periods jumped by 0.4 %. The other points keep 0.5 ns, because 1 ns moved
-* their frequencies by up to 0.03 % and the linearity by 0.3 %.
+* Two runs, each from PD high. The 1.2 V run stops at the fifth rising OUT edge, so the three
+* periods measured leave out the first, which still carries the start-up of the bias. That
+* edge comes near 17 us at the slow corner with 3.6 V. The second run is released at 1.35 V,
+* waits 0.15 us after its first edge and takes four rising edges, then steps Vctl by 0.15 V at a
+* rising edge for each further point. The period that holds the step and the one after it are
+* left out, so the three measured ones start two periods after the step. The bounds only end a
+* ring that runs too slowly, and a point that reaches its bound writes no record, so the bench
+* fails for want of that point rather than reading an earlier point's periods.
+* At 1.2 V error control sets the step, at trtol = 1 under a 20 ns ceiling. From 1.35 V up the
+* edges set it, so that run keeps the default trtol and a 0.5 ns ceiling. Run at trtol = 1 with
+* a 20 ns ceiling, f(2.4 V) came out 0.19 % low (tt, 3.0 V), so the second run cannot continue
+* the first.
 .control
 save v(OUT) v(VDD)
 
 * The control values live in the const plot, which every transient's plot can read.
 let threshold = @vhalf[dc]
-let low_bound = 24u
-let bound = 4u
 
 * 1.2 V
+let bound = 24u
+option trtol=1
 stop when v(OUT) > $&threshold
-tran 1n $&low_bound 0 1n
+tran 1n $&bound 0 20n
 let rise = 1
 while rise < 5
   delete all
   stop when v(OUT) < $&threshold
-  if time[length(time) - 1] < low_bound
+  if time[length(time) - 1] < bound
     resume
   end
   delete all
   stop when v(OUT) > $&threshold
-  if time[length(time) - 1] < low_bound
+  if time[length(time) - 1] < bound
     resume
   end
   let rise = rise + 1
 end
 delete all
-wrdata tune_1.200.txt v(OUT) v(VDD)
+if time[length(time) - 1] < bound
+  wrdata tune_1.200.txt v(OUT) v(VDD)
+end
 
-* 1.35 TO 2.4 V
-foreach point 1.350 1.500 1.650 1.800 1.950 2.100 2.250 2.400
-  alter vctl_src dc = $point
-  stop when v(OUT) > $&threshold
-  tran 0.5n $&bound 0 0.5n
+* 1.35 V, RELEASED AGAIN
+let bound = 12u
+option trtol=7
+alter vctl_src dc = 1.35
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let settle = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&settle
+  resume
+end
+let rise = 0
+while rise < 4
+  delete all
+  stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound
-    let settle = time[length(time) - 1] + 0.15u
-    delete all
-    stop when time > $&settle
     resume
   end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+if time[length(time) - 1] < bound
+  wrdata tune_1.350.txt v(OUT) v(VDD)
+end
+
+* 1.5 TO 2.4 V, STEPPED IN THE SAME RUN
+foreach point 1.500 1.650 1.800 1.950 2.100 2.250 2.400
+  alter vctl_src dc = $point
   let rise = 0
-  while rise < 4
+  while rise < 5
     delete all
     stop when v(OUT) < $&threshold
     if time[length(time) - 1] < bound
@@ -67,7 +96,9 @@ foreach point 1.350 1.500 1.650 1.800 1.950 2.100 2.250 2.400
     let rise = rise + 1
   end
   delete all
-  wrdata tune_{$point}.txt v(OUT) v(VDD)
+  if time[length(time) - 1] < bound
+    wrdata tune_{$point}.txt v(OUT) v(VDD)
+  end
 end
 .endc
 .end
