@@ -5,9 +5,12 @@
 .param vctl=1.5 trel=0.05u
 .include benches/fixture.sp
 
-* Every run waits 0.15 us after the first rising OUT edge, by which the periods have settled
-* within 0.01 %, and stops at the fourth rising edge after that, near 1.5 us at the slow
-* corner. The bound only ends a ring that runs too slowly, which then fails for want of edges.
+* Two runs, each from PD high, one at the corner's supply and one at the stepped supply. The
+* first waits 0.15 us after the first rising OUT edge, by which the periods have settled within
+* 0.01 %, measures three periods at 1.5 V, then steps Vctl to 1.7 V and to the 5 MHz point, each
+* time at a rising edge, and leaves out the period that holds the step. The second run is
+* released at the 5 MHz point and waits as the first. A measurement that reaches the bound
+* writes no record, so the bench fails.
 .control
 save v(OUT) v(HALF) v(VDD)
 
@@ -19,9 +22,9 @@ let bound = 4u
 stop when v(OUT) > $&threshold
 tran 0.5n $&bound 0 0.5n
 if time[length(time) - 1] < bound
-  let settle = time[length(time) - 1] + 0.15u
+  let mark = time[length(time) - 1] + 0.15u
   delete all
-  stop when time > $&settle
+  stop when time > $&mark
   resume
 end
 let rise = 0
@@ -38,22 +41,14 @@ while rise < 4
   end
   let rise = rise + 1
 end
-delete all
-meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
-meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&mark
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&mark
 let f1 = 3/(edge_b - edge_a)
 set f1 = "$&f1"
+
 alter vctl_src dc = 1.7
-stop when v(OUT) > $&threshold
-tran 0.5n $&bound 0 0.5n
-if time[length(time) - 1] < bound
-  let settle = time[length(time) - 1] + 0.15u
-  delete all
-  stop when time > $&settle
-  resume
-end
 let rise = 0
-while rise < 4
+while rise < 5
   delete all
   stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound
@@ -65,55 +60,77 @@ while rise < 4
     resume
   end
   let rise = rise + 1
+  if rise eq 1
+    let mark = time[length(time) - 1]
+  end
 end
-delete all
-meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
-meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&mark
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&mark
 let f2 = 3/(edge_b - edge_a)
 set f2 = "$&f2"
 let target = 1.5 + 0.2*(5e6 - $f1)/($f2 - $f1)
 set target = "$&target"
 echo "# 5 MHz at Vctl = $target V"
 
-* STEP THE SUPPLY
+* CORNER'S SUPPLY
+alter vctl_src dc = $target
+let rise = 0
+while rise < 5
+  delete all
+  stop when v(OUT) < $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  delete all
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+let nominal = v(VDD)[0]
+set nominal = "$&nominal"
+if time[length(time) - 1] < bound
+  wrdata push_{$nominal}.txt v(OUT) v(VDD)
+end
+
+* STEPPED SUPPLY
 * The step goes up from the corner's supply, or down where that is already 3.6 V. The
 * threshold follows the stepped supply.
-let nominal = v(VDD)[0]
 let stepped = nominal + 0.1
 if nominal > 3.55
   let stepped = nominal - 0.1
 end
-set nominal = "$&nominal"
 set stepped = "$&stepped"
-foreach supply $nominal $stepped
-  alter vctl_src dc = $target
-  alter vvdd dc = $supply
-  setplot const
-  let threshold = $supply/2
-  stop when v(OUT) > $&threshold
-  tran 0.5n $&bound 0 0.5n
+alter vvdd dc = $stepped
+setplot const
+let threshold = $stepped/2
+stop when v(OUT) > $&threshold
+tran 0.5n $&bound 0 0.5n
+if time[length(time) - 1] < bound
+  let mark = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&mark
+  resume
+end
+let rise = 0
+while rise < 4
+  delete all
+  stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound
-    let settle = time[length(time) - 1] + 0.15u
-    delete all
-    stop when time > $&settle
     resume
   end
-  let rise = 0
-  while rise < 4
-    delete all
-    stop when v(OUT) < $&threshold
-    if time[length(time) - 1] < bound
-      resume
-    end
-    delete all
-    stop when v(OUT) > $&threshold
-    if time[length(time) - 1] < bound
-      resume
-    end
-    let rise = rise + 1
-  end
   delete all
-  wrdata push_{$supply}.txt v(OUT) v(VDD)
+  stop when v(OUT) > $&threshold
+  if time[length(time) - 1] < bound
+    resume
+  end
+  let rise = rise + 1
+end
+delete all
+if time[length(time) - 1] < bound
+  wrdata push_{$stepped}.txt v(OUT) v(VDD)
 end
 .endc
 .end
