@@ -22,7 +22,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve pd-entry record plots clean
+.PHONY: all venv netlists layout cosim tune test unit signoff crossings curve pd-entry seeds record plots clean
 .NOTPARALLEL:
 
 all: netlists tune
@@ -144,6 +144,21 @@ pd-entry: netlists layout venv
 	-signoff run records/pd_entry.toml --only spec | tee build/pd_entry.log
 	mkdir -p runs/pd-entry
 	cp build/signoff/pd_entry/spec/table.md build/signoff/pd_entry/spec/values.csv runs/pd-entry/
+
+# MISMATCH SEEDS
+# Once outside CI: the 1.2 V mismatch bench at the typical corner in 100 samples drawn apart from
+# the specification's own (draw 7 holds samples 70001 to 70100). A sample that fails is
+# recorded too, so the verdict does not stop the copy. stops.txt lists every sample whose
+# simulation stopped with "timestep too small".
+SEEDS_DRAW = 7
+SEEDS = build/signoff/seeds.sim.mismatch_low/spec
+seeds: netlists layout model venv
+	-signoff sim -j 2 records/seeds.toml mismatch_low --samples 100 --seed $(SEEDS_DRAW) | tee build/seeds.log
+	@test -s $(SEEDS)/values.csv || { echo "no values.csv under $(SEEDS)"; exit 1; }
+	mkdir -p runs/seeds
+	cp $(SEEDS)/table.md $(SEEDS)/values.csv runs/seeds/
+	grep -il "timestep too small" $(SEEDS)/mismatch_low/*/run.log | xargs -r -n 1 dirname | xargs -r -n 1 basename > runs/seeds/stops.txt || true
+	@echo "seeds: $$(wc -l < runs/seeds/stops.txt) simulator stops in $$(ls -d $(SEEDS)/mismatch_low/*/ | wc -l) runs"
 
 # RECORD of the last whole sign-off run, under runs/$(RUN)
 SPEC = build/signoff/chevco/spec
