@@ -122,6 +122,12 @@ def bench_tune(args):
         raise MeasureError(f"tune needs Vctl = 1.2 to 2.4 V in 0.15 V steps, found {found}")
 
     results = [oscillation_file(path) for _, path in points]
+
+    # The points after the first run share one transient, so a point whose run ended early
+    # would hold the same last periods as the point before it.
+    stops = [result.stop for result in results]
+    if len(set(stops)) < len(stops):
+        raise MeasureError(f"{args.dir}: two tune records end on the same OUT edge")
     frequency = [result.frequency / MEGA for result in results]
     with about(args.dir):
         line = line_fit(controls, frequency)

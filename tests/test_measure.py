@@ -479,6 +479,9 @@ def test_cli_tune(tmp_path):
     assert values["duty_low_pct"] == pytest.approx(45, rel=1e-5)
     assert values["duty_high_pct"] == pytest.approx(55, rel=1e-5)
 
+    (tmp_path / "tune_2.400.txt").write_text((tmp_path / "tune_2.250.txt").read_text())
+    assert_fails(run("tune", tmp_path))
+
     (tmp_path / "tune_2.400.txt").unlink()
     assert_fails(run("tune", tmp_path))
 
