@@ -7,8 +7,8 @@
 
 * One run from PD high. It waits 0.15 us after the first rising OUT edge, by which the periods
 * have settled within 0.01 %, and measures three periods at 1.8 V. Vctl then steps to 2.1 V and
-* to the 10 MHz point, each time at a rising edge, and the period that holds the step is left
-* out. A measurement that reaches the bound writes no record, so the bench fails.
+* to the 10 MHz point, each time at a rising edge and followed by the same wait. A measurement
+* that reaches the bound writes no record, so the bench fails.
 .control
 save v(OUT) v(HALF) v(VDD) i(vvdd)
 
@@ -46,8 +46,14 @@ let f1 = 3/(edge_b - edge_a)
 set f1 = "$&f1"
 
 alter vctl_src dc = 2.1
+if time[length(time) - 1] < bound
+  let mark = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&mark
+  resume
+end
 let rise = 0
-while rise < 5
+while rise < 4
   delete all
   stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound
@@ -59,9 +65,6 @@ while rise < 5
     resume
   end
   let rise = rise + 1
-  if rise eq 1
-    let mark = time[length(time) - 1]
-  end
 end
 meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&mark
 meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&mark
@@ -72,10 +75,16 @@ set target = "$&target"
 echo "# 10 MHz at Vctl = $target V"
 
 * MEASURE
-* Five whole periods after the one that holds the step
+* Five whole periods after a 0.15 us wait
 alter vctl_src dc = $target
+if time[length(time) - 1] < bound
+  let mark = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&mark
+  resume
+end
 let rise = 0
-while rise < 7
+while rise < 6
   delete all
   stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound

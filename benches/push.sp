@@ -8,9 +8,9 @@
 * Two runs, each from PD high, one at the corner's supply and one at the stepped supply. The
 * first waits 0.15 us after the first rising OUT edge, by which the periods have settled within
 * 0.01 %, measures three periods at 1.5 V, then steps Vctl to 1.7 V and to the 5 MHz point, each
-* time at a rising edge, and leaves out the period that holds the step. The second run is
-* released at the 5 MHz point and waits as the first. A measurement that reaches the bound
-* writes no record, so the bench fails.
+* time at a rising edge and followed by the same wait. The second run is released at the 5 MHz
+* point and waits as the first. A measurement that reaches the bound writes no record, so the
+* bench fails.
 .control
 save v(OUT) v(HALF) v(VDD)
 
@@ -47,8 +47,14 @@ let f1 = 3/(edge_b - edge_a)
 set f1 = "$&f1"
 
 alter vctl_src dc = 1.7
+if time[length(time) - 1] < bound
+  let mark = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&mark
+  resume
+end
 let rise = 0
-while rise < 5
+while rise < 4
   delete all
   stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound
@@ -60,9 +66,6 @@ while rise < 5
     resume
   end
   let rise = rise + 1
-  if rise eq 1
-    let mark = time[length(time) - 1]
-  end
 end
 meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&mark
 meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&mark
@@ -74,8 +77,14 @@ echo "# 5 MHz at Vctl = $target V"
 
 * CORNER'S SUPPLY
 alter vctl_src dc = $target
+if time[length(time) - 1] < bound
+  let mark = time[length(time) - 1] + 0.15u
+  delete all
+  stop when time > $&mark
+  resume
+end
 let rise = 0
-while rise < 5
+while rise < 4
   delete all
   stop when v(OUT) < $&threshold
   if time[length(time) - 1] < bound

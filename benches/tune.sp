@@ -9,10 +9,10 @@
 * periods measured leave out the first, which still carries the start-up of the bias. That
 * edge comes near 17 us at the slow corner with 3.6 V. The second run is released at 1.35 V,
 * waits 0.15 us after its first edge and takes four rising edges, then steps Vctl by 0.15 V at a
-* rising edge for each further point. The period that holds the step and the one after it are
-* left out, so the three measured ones start two periods after the step. The bounds only end a
-* ring that runs too slowly, and a point that reaches its bound writes no record, so the bench
-* fails for want of that point rather than reading an earlier point's periods.
+* rising edge for each further point, waits 0.15 us again and takes four rising edges. The
+* bounds only end a ring that runs too slowly, and a point that reaches its bound writes no
+* record, so the bench fails for want of that point rather than reading an earlier point's
+* periods.
 * At 1.2 V error control sets the step, at trtol = 1 under a 20 ns ceiling. From 1.35 V up the
 * edges set it, so that run keeps the default trtol and a 0.5 ns ceiling. Run at trtol = 1 with
 * a 20 ns ceiling, f(2.4 V) came out 0.19 % low (tt, 3.0 V), so the second run cannot continue
@@ -81,8 +81,14 @@ end
 * 1.5 TO 2.4 V, STEPPED IN THE SAME RUN
 foreach point 1.500 1.650 1.800 1.950 2.100 2.250 2.400
   alter vctl_src dc = $point
+  if time[length(time) - 1] < bound
+    let mark = time[length(time) - 1] + 0.15u
+    delete all
+    stop when time > $&mark
+    resume
+  end
   let rise = 0
-  while rise < 5
+  while rise < 4
     delete all
     stop when v(OUT) < $&threshold
     if time[length(time) - 1] < bound
