@@ -5,12 +5,12 @@
 .param vctl=1.5 trel=0.05u
 .include benches/fixture.sp
 
-* Two runs, each from PD high, one at the corner's supply and one at the stepped supply. The
-* first waits 0.15 us after the first rising OUT edge, by which the periods have settled within
-* 0.01 %, measures three periods at 1.5 V, then steps Vctl to 1.7 V and to the 5 MHz point, each
-* time at a rising edge and followed by the same wait. The second run is released at the 5 MHz
-* point and waits as the first. A measurement that reaches the bound writes no record, so the
-* bench fails.
+* Three runs, each from PD high. The first waits 0.15 us after the first rising OUT edge, by
+* which the periods have settled within 0.01 %, measures three periods at 1.5 V, then steps Vctl
+* to 1.7 V at a rising edge and measures again after the same wait. The 5 MHz point is then
+* measured at the corner's supply and at the stepped supply, each from its own release, so the
+* two frequencies whose difference is the figure are taken alike. A measurement that reaches the
+* bound writes no record, so the bench fails.
 .control
 save v(OUT) v(HALF) v(VDD)
 
@@ -75,71 +75,47 @@ let target = 1.5 + 0.2*(5e6 - $f1)/($f2 - $f1)
 set target = "$&target"
 echo "# 5 MHz at Vctl = $target V"
 
-* CORNER'S SUPPLY
-alter vctl_src dc = $target
-if time[length(time) - 1] < bound
-  let mark = time[length(time) - 1] + 0.15u
-  delete all
-  stop when time > $&mark
-  resume
-end
-let rise = 0
-while rise < 4
-  delete all
-  stop when v(OUT) < $&threshold
-  if time[length(time) - 1] < bound
-    resume
-  end
-  delete all
-  stop when v(OUT) > $&threshold
-  if time[length(time) - 1] < bound
-    resume
-  end
-  let rise = rise + 1
-end
-delete all
-let nominal = v(VDD)[0]
-set nominal = "$&nominal"
-if time[length(time) - 1] < bound
-  wrdata push_{$nominal}.txt v(OUT) v(VDD)
-end
-
-* STEPPED SUPPLY
+* STEP THE SUPPLY
 * The step goes up from the corner's supply, or down where that is already 3.6 V. The
 * threshold follows the stepped supply.
+let nominal = v(VDD)[0]
 let stepped = nominal + 0.1
 if nominal > 3.55
   let stepped = nominal - 0.1
 end
+set nominal = "$&nominal"
 set stepped = "$&stepped"
-alter vvdd dc = $stepped
-setplot const
-let threshold = $stepped/2
-stop when v(OUT) > $&threshold
-tran 0.5n $&bound 0 0.5n
-if time[length(time) - 1] < bound
-  let mark = time[length(time) - 1] + 0.15u
-  delete all
-  stop when time > $&mark
-  resume
-end
-let rise = 0
-while rise < 4
-  delete all
-  stop when v(OUT) < $&threshold
-  if time[length(time) - 1] < bound
-    resume
-  end
-  delete all
+foreach supply $nominal $stepped
+  alter vctl_src dc = $target
+  alter vvdd dc = $supply
+  setplot const
+  let threshold = $supply/2
   stop when v(OUT) > $&threshold
+  tran 0.5n $&bound 0 0.5n
   if time[length(time) - 1] < bound
+    let settle = time[length(time) - 1] + 0.15u
+    delete all
+    stop when time > $&settle
     resume
   end
-  let rise = rise + 1
-end
-delete all
-if time[length(time) - 1] < bound
-  wrdata push_{$stepped}.txt v(OUT) v(VDD)
+  let rise = 0
+  while rise < 4
+    delete all
+    stop when v(OUT) < $&threshold
+    if time[length(time) - 1] < bound
+      resume
+    end
+    delete all
+    stop when v(OUT) > $&threshold
+    if time[length(time) - 1] < bound
+      resume
+    end
+    let rise = rise + 1
+  end
+  delete all
+  if time[length(time) - 1] < bound
+    wrdata push_{$supply}.txt v(OUT) v(VDD)
+  end
 end
 .endc
 .end
