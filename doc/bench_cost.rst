@@ -1,179 +1,230 @@
 Bench cost
 ==========
 
-Every transient deck runs only as long as its figure needs, with the largest time step that
-moves no figure by more than 0.2 % against the deck it replaces on the same circuit. With the
-bias change that lets the 1.2 V figures settle (Change A below), the benches of a whole sign-off
-run of chevco fall from about 102 to 67 CPU-minutes, and ``.ci/run`` from 177 to about 142, under
-the 150 CPU-minutes set for it.
+Every oscillator deck starts from its operating point with PD high, releases PD at a set time
+(50 ns in, 0.2 us for cosim), and runs only as long as its figure needs, with the largest time
+step that moves no figure by more than 0.2 % against the deck it replaces on the same circuit.
+Two changes since commit 1be3247 cut the benches of a whole sign-off run of chevco from about
+91 to 66 CPU-minutes and bring ``.ci/run`` from 116 to 123 CPU-minutes down to
+about 98 to 105, an estimate from single-bench runs:
+
+* At Vctl = 1.2 V error control sets the step, at trtol = 1 under a 20 ns ceiling, in place of a
+  fixed 1 ns ceiling at the default trtol of 7.
+* The tuning, power and pushing benches step Vctl inside a transient instead of starting a new
+  transient from PD high for every point: two releases in place of nine for tune, one in place
+  of three for power and three in place of four for push.
 
 Every figure below comes from the extracted core: mirror, delay, tcap and schmitt from their
 Magic extraction, bias, vtoi, chain and lshift from their schematics with estimated wire loads.
-"Before" is commit 8e2d93a (the circuit and decks before this work), "after" is
-commit 54c6c68, with Change A. Both were run with ``signoff sim -j 1``, three calls at a time on a
-shared eight-core machine, and CPU time is user plus system of the whole process tree, less the
-2.6 s that each call spends on netlisting and extraction. The same run timed under another load
-moved by 10 to 20 %.
+"Before" is the deck of commit 1be3247 and "after" the deck that replaces it, both run on the same
+circuit. Each comparison was run with ``signoff sim -j 1``, the old and the new deck side by side
+(two runs at a time on a shared eight-core machine with other work on it). CPU time is user plus
+system time of the whole call, less the 3.5 s that a call spends outside the simulations
+(measured on the sleep bench).
 
 How a run ends
 --------------
 
-Every oscillator deck still starts from its operating point with PD high and releases PD at a
-set time, 50 ns in (0.2 us before), so no figure rests on the operating point. It then stops as
-soon as it holds the periods that its figure measures, through ngspice's ``stop when`` and
-``resume`` on OUT crossing VDD/2:
-
-* From 1.35 V up, the run waits 0.15 us after the first rising edge and stops at the fourth
-  rising edge after that. Cut from the old 1.5 to 3 us records, three periods taken after a
-  0.15 us wait differ from the last three by at most 0.007 % in frequency and 0.004 % in duty,
-  at every corner from 1.35 to 2.4 V. After 0.1 us they still differ by up to 0.06 %.
+* After a release the run waits for the first rising edge of OUT, then 0.15 us, and takes its
+  periods from the next rising edge on. After a step of Vctl, made at a rising edge, it waits
+  0.15 us again. Three periods taken after that wait agree with those of a fresh release within
+  0.006 % at every corner and crossing (table below).
 * At 1.2 V the run stops at the fifth rising edge, so the three periods measured leave out the
-  first, which still carries the start-up of the bias. That edge comes 11 to 17 us after
-  release.
-* Each run has a bound (the old length or more), and a resume is only issued before it, so a
-  ring that runs too slowly ends at the bound and fails for want of edges.
-* The measured periods must agree within 0.2 % (the settled-period check below), so a run that
-  ends too early is refused rather than reported.
-
-Runs with a fixed length:
-
-* wake ends 7 us after release (12 us before). The periods from 5 us on are checked against the
-  last five. The settling error is the jitter of the simulation itself: cut anywhere from 6.5
-  to 13 us, the old slow record read 0.006 to 0.018 %, against a limit of 2 %.
-* cosim ends at 23 us (24 us before), because DONE rises at 22.7 us at every corner. Its XSPICE
-  bridges made ngspice cut trtol from 7 to 1 for the whole run, which nearly doubled the number
-  of time points. ``set xtrtol=7`` keeps the analog part at the trtol of every other bench.
-* ramp ends at 1.2 us (1.5 us before). The last four ramps each way have settled 1.1 us into
-  the run at the slow corner.
-* sleep runs 0.2 us in 10 ns steps (2 us in 1 ns steps before), because nothing moves with PD
-  high.
+  first, which still carries the start-up of the bias. That edge comes 11 to 17 us after release.
+* The tuning bench makes two runs. The 1.2 V point has its own, because its step rule differs,
+  and the second run is released at 1.35 V and steps through 1.5 to 2.4 V. Run at trtol = 1
+  under a 20 ns ceiling, the second part read f(2.4 V) 0.19 % low and the gain 0.2 % low (tt,
+  3.0 V).
+* The power bench makes one run (1.8 V, 2.1 V, then the 10 MHz point). The pushing bench makes
+  three: one at 1.5 V and then 1.7 V to find the 5 MHz point, and one at that point on each
+  supply, each from its own release, so the two frequencies whose difference is the figure are
+  taken alike. Measured after a step from 1.7 V instead, the nominal point read 0.009 % high at
+  the slow corner, and the pushing figure, a difference of two frequencies 2.8 % apart, moved by
+  0.32 %.
+* Each run has a bound, and a resume is only issued before it. A point that reaches the bound
+  writes no record, so the bench fails for want of that point instead of reading the periods of
+  the point before it. The tuning bench also refuses two records that end on the same OUT edge.
+* The measured periods must agree within 0.2 % (the settled-period check below).
+* wake ends 7 us after release, cosim at 23 us, ramp at 1.2 us, and sleep runs 0.2 us in 10 ns
+  steps, all unchanged.
 
 Time steps and options
 ----------------------
 
-* From 1.35 V up the step stays at 0.5 ns. 1 ns moved single frequencies by up to 0.026 % and
-  the linearity by 0.33 % (tt, 3.0 V), and saved only 8 % of the time points, because the edges
-  set the step there.
-* At 1.2 V the step stays at 1 ns. 2 ns stopped one tuning run at the fast corner and 3.6 V with
-  "timestep too small", 3 ns stopped one mismatch sample the same way and moved another by
-  0.09 %, and 5 ns let single periods jump by 0.4 %.
-* ramp keeps 0.1 ns, because 0.2 ns moved the lost share by up to 0.5 %.
-* schmitt keeps 5 ns. 20 ns moved the hysteresis by up to 0.15 % and 50 ns by 0.46 %, and the
-  run takes about a second either way.
-* mirror (operating points) and tcap (one AC point) have no transient.
-* The options in [spice] stay as they are. On the osc deck at tt, chgtol=1e-15 saved 15 % and
-  moved the frequency by 0.24 %, reltol=2e-4 saved 7 % and moved it by 0.11 %, and trtol=10
-  saved 2 %.
+* At 1.2 V (mismatch_low, and the first tuning run) ``option trtol=1`` is set in the deck's
+  control block before the transient, with a 20 ns ceiling. The option reaches the run: the
+  records of the 12 mismatch_low runs of the comparison below fell from 205,632 to 62,397 time
+  points.
+* From 1.35 V up the step stays at 0.5 ns and trtol at 7. Here the edges set the step, and at
+  2.4 V trtol = 1 made mismatch_high about 50 % dearer (two samples at each corner, 13.8
+  against 9.2 CPU-s a run). A 1 ns ceiling saved only 10 % there, and one slow sample stopped
+  with "timestep too small". mismatch_high is unchanged: a 0.1 us wait after the first edge in
+  place of 0.15 us saved 4 % (f moved by 0.011 %, duty by 0.005 %), and a 0.05 us wait left the
+  fast samples unsettled (periods spread by 3.5 and 4.2 %, refused by the settled-period check).
+* ramp keeps 0.1 ns, schmitt 5 ns, and cosim 0.5 ns with ``xtrtol=7``.
+* The options in [spice] are unchanged.
+
+Moves of each change against the old deck, largest over the runs named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Bench
+     - Runs
+     - Largest move
+   * - mismatch_low
+     - tt, slow, fast, each at its own supply and at 3.0 V, samples 1 and 2
+     - f 0.025 % (slow sample 2), duty 0.005 %
+   * - tune
+     - tt, slow, fast at 3.0 and 3.6 V
+     - f(1.2 V) 0.023 %, f(2.4 V) 0.013 %, gain 0.015 %, linearity 0.023 %, duty 0.002 %
+   * - tune
+     - fast, 3.0 V, -40 C and slow, 3.6 V, 105 C
+     - f(1.2 V) 0.018 %, f(2.4 V) 0.005 %, gain 0.006 %, linearity 0.062 %, duty 0.003 %
+   * - power
+     - tt
+     - supply current 0.001 % (116.303 against 116.304 uA), f 0.002 %
+   * - push
+     - tt, slow, fast
+     - pushing 0.088 % (fast, 27.448 against 27.472 %/V), none at tt and slow
+
+A first version of the tuning deck took the periods from the second rising edge after each step
+instead of after a 0.15 us wait. It moved the points at 2.25 and 2.4 V by up to 0.038 % at the
+fast crossing (fast, 3.0 V, -40 C), where the periods are shortest, and the linearity by 0.42 %.
+With the wait the same points moved by at most 0.006 % and the linearity by 0.06 %, at the same
+cost.
+
+Simulator stops at the Schmitt trip
+-----------------------------------
+
+With the 1 ns ceiling at trtol = 7, mismatch sample 70021 at tt stopped 16.30 us into its run
+with "timestep too small ... trouble with node vctl". The stop came at the upper threshold (tc at
+2.507 V, the Schmitt output just starting to fall), after steps at the 1 ns ceiling. ngspice
+rejected 15 attempts there, cutting the step to 1.25e-21 s, with 1414 Newton iterations at that
+last time point, and the run with itl4 = 50 stopped at the same instant.
+
+The node named is not where the trouble is. ngspice names the first unknown that fails its
+convergence test, and VCTL is the first unknown after the four nodes that sources drive (VDD,
+VDDL, HALF and the source side of the 1 kOhm), so any failure that moves VCTL by more than its
+0.12 mV tolerance during the iterations is reported at VCTL. VCTL itself moved by less than
+20 uV over the last 30 points before the stop.
+
+The run was then stopped at its last accepted point with ``stop after``, which keeps the time
+steps of the run, and resumed:
+
+* resumed unchanged, or after re-entering the VCTL capacitor's or the OUT load's own value, it
+  stopped at the same instant;
+* after changing the 20 pF VCTL capacitor by 5 ppm (20.0001 pF), or the 100 fF OUT load by
+  0.1 %, it ran through the trip, and so it did with 2, 19.9 and 200 pF entered 11 points
+  earlier.
+
+The stop is therefore a knife-edge of the Newton iteration at the regenerative instant, not a
+property of the 20 pF, of the VCTL pin or of the circuit, and no change of a deck value was
+found that removes it. The
+sample is an ordinary one: every run that got past the trip (without the capacitor, with 2 pF,
+with 100 Ohm in place of 1 kOhm, with the fixture's lines in another order, with KLU in place of
+Sparse, and with the new step rule) gave f = 0.34317 MHz and a duty of 50.47 % (0.343126 MHz with
+the new step rule). A slow sample at 2.4 V with a 1 ns ceiling stopped in the same way 0.78 us
+into its run.
+
+What can be measured is the rate. The same 100 samples outside the specification's own (draw 7,
+samples 70001 to 70100) at tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Stops
+     - f at 1.2 V (MHz)
+     - Duty (%)
+   * - 1 ns ceiling, trtol = 7 (commit 1be3247)
+     - 1 (sample 70021)
+     - 0.3153 to 0.4838
+     - 48.16 to 54.60
+   * - 20 ns ceiling, trtol = 1
+     - 0
+     - 0.3153 to 0.4836
+     - 48.16 to 54.60
+
+No run with the new 1.2 V rule stopped in the comparisons above either. Zero stops in 100 runs
+only bounds the rate below 3 % (95 % confidence), so the record does not show that the stop is
+gone, only that the new rule ran through the sample at which the old one stopped and met no other.
+The record is ``runs/seeds`` (``make seeds``).
 
 Cost per bench
 --------------
 
-CPU seconds per run, from the ``signoff sim`` runs named above. A mismatch bench was run with two
-samples a corner. Mismatch samples are drawn anew when devices are added to the netlist, so a
-sample's figure before and after Change A is not the same draw.
+CPU seconds per run, each the mean over the runs named in the moves table above. The mismatch
+benches ran two samples at each corner; mismatch_low also ran each corner at 3.0 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 8 36 36 8 8
+   :widths: 14 8 10 10 58
 
    * - Bench
-     - Runs
-     - Figures before
-     - Figures after
+     - Runs in a sign-off
      - s before
      - s after
+     - Note
    * - osc
      - 6
-     - swing 101.98 / 102.17 / 101.71 % (tt / slow / fast)
-     - swing 101.98 / 102.18 / 101.71 %
-     - 24
-     - 7
+     - 8.9
+     - 8.9
+     - unchanged deck, timed at tt, slow and fast
    * - tune
-     - 6
-     - see Change A below
-     - see Change A below
-     - 177
-     - 72
+     - 8
+     - 94.7
+     - 65.0
+     - six corner and supply runs and the two crossings
    * - mismatch_low
      - 120
-     - see Change A below
-     - see Change A below
-     - 17.5
-     - 15.9
+     - 21.5
+     - 11.2
+     - 12 runs; the seed record gave 20.1 and 11.0 over 100 samples
    * - mismatch_high
      - 90
-     - duty 49.5 to 50.5 % (two samples a corner)
-     - duty 50.7 to 51.2 % (two samples a corner)
-     - 13.7
-     - 7.3
+     - 9.2
+     - 9.2
+     - unchanged deck
    * - wake
      - 3
-     - first edge 0.485 / 0.570 us, settling 0.0025 / 0.014 % (tt / slow)
-     - first edge 0.499 / 0.586 us, settling 0.0014 / 0.014 %
-     - 98
-     - 56
+     - 80.5
+     - 80.5
+     - unchanged deck, timed at tt
    * - power
      - 1
-     - 116.20 uA at 10.008 MHz
-     - 116.30 uA at 10.008 MHz
-     - 54
-     - 22
+     - 28.4
+     - 21.3
+     - tt
    * - loop
      - 3
-     - see Change A below
-     - see Change A below
      - 4
      - 4
+     - unchanged, not timed again (earlier round)
    * - push
      - 3
-     - 28.089 / 27.452 %/V (tt / fast)
-     - 28.145 / 26.990 / 27.448 %/V (tt / slow / fast)
-     - 76
-     - 26
+     - 38.2
+     - 34.0
+     - tt, slow and fast
    * - sleep
      - 3
-     - 2.914 nA (fast, 105 C)
-     - 2.914 nA
-     - 2.1
      - 0.2
+     - 0.2
+     - unchanged, not timed again (earlier round)
    * - cosim
      - 3
-     - count error 0 / 0 / 0 (tt / slow / fast)
-     - count error 0 / 1 / 0
-     - 320
-     - 231
-   * - ramp (delay)
-     - 3
-     - lost 2.523 / 2.525 / 2.263 % (tt / slow / fast)
-     - lost 2.527 / 2.525 / 2.263 %
-     - 22
-     - 16
-
-Notes on the moves:
-
-* The first edge after release moved from 0.485 to 0.499 us (tt) and 0.570 to 0.586 us (slow)
-  with Change A, whose smaller I0 starts the bias more slowly. The old wake deck on the new
-  circuit gives the same edges.
-* The pushing figure is the difference of two frequencies 2.8 % apart, so it carries about
-  0.2 % of jitter. Cutting the old records at 1.5, 2, 2.5 and 3 us moved it by up to 0.16 %, and
-  on the new circuit the old deck gave 28.109 (tt) and 27.022 %/V (slow), 0.13 % from the new.
-* On the new circuit the old mismatch_high deck gave the same duty within 0.002 %, and the old
-  power deck 116.30 uA.
-* At the slow corner a rising OUT edge fell 2.5 ns before the counter's window opened, and the
-  level shifter's delay put it inside the window as the counter saw it, so COUNT read 138
-  against 137 edges. This is the boundary case for which the row allows one count. Change A
-  moved the ring's phase, and the old deck on the new circuit is off by one count too (137
-  against 138).
-* ramp was timed apart, the old and the new deck two at a time on the same extraction.
+     - 280
+     - 280
+     - unchanged deck, timed at tt
 
 Whole run
 ---------
 
-The estimate multiplies the runs of each bench in one ``signoff run signoff/chevco.toml`` (rows at
-every corner and supply end, 30 samples a corner, and the even_ring fault's three osc runs) by
-the mean cost per run above. The model bench (six runs and the short_vtoi_resistor fault's
-three, about 2.25 CPU-minutes each) and the flow, logic and reset benches were not changed and
-not timed here.
+The estimate multiplies the runs of each bench in one ``signoff run signoff/chevco.toml`` (rows
+at every corner and supply end, the two crossings, 30 samples a corner, and the even_ring
+fault's three osc runs) by the cost per run above. The model bench, the flow, logic and reset
+benches and the drawn cells' own configurations were not changed and not timed here.
 
 .. list-table::
    :header-rows: 1
@@ -182,18 +233,35 @@ not timed here.
      - CPU-min before
      - CPU-min after
    * - osc, tune, mismatch_low, mismatch_high, wake, power, loop, push, sleep, cosim
-     - 101.6
-     - 66.9
-   * - with the model bench
-     - 122
-     - 87
+     - 90.9
+     - 66.0
 
-A whole ``signoff run -j 3 signoff/chevco.toml`` of commit 54c6c68, faults included, took
-108 CPU-minutes (40 minutes on three cores) and ended SIGNOFF PASS with every row met. Taking
-the 41 CPU-minutes that it spent outside the benches above as unchanged, the same run before
-would have taken about 143, and the whole of ``.ci/run`` falls from 177 to about 142
-CPU-minutes. The clean-clone ``.ci/run`` recorded in ``runs/full``, with the supply-aware model
-bench, printed 110.8 CPU-minutes and 1129 s on 8 cores.
+These runs were made under a heavier load than the earlier round's: the old mismatch_low deck took
+21.5 CPU-s a run here against 15.9 there. Scaled by that ratio, the saving is about 18 CPU-minutes
+of a whole CI run, which brings ``.ci/run`` from the 116 to 123 CPU-minutes measured on a clean
+clone to about 98 to 105. This is an estimate from single-bench runs, not a measured CI run, and
+it does not yet meet the 100 CPU-minutes set for the whole CI with room to spare.
+
+What was tried and left out:
+
+* cosim with a 1 ns ceiling took 14 % fewer time points at tt (110,686 against 128,916), about
+  1.7 CPU-minutes of a CI run, but the slow corner's boundary edge, 2.5 ns before the window
+  opens, then fell inside it, so the count moved from 138 to 137 (count error 1 to 0).
+* KLU in place of Sparse saved 2.5 % on mismatch_low (eight runs at tt and fast).
+* The mismatch_high changes above (a shorter wait, a 1 ns ceiling, trtol = 1).
+
+Earlier round
+-------------
+
+The previous round (commits 8e2d93a to 54c6c68) made every oscillator run stop once it holds the
+periods its figure measures, shortened wake to 7 us, cosim to 23 us (with ``xtrtol=7``), ramp
+to 1.2 us and sleep to 0.2 us, and took the benches of a whole run from about 102 to 67
+CPU-minutes at its own load. In that round a 2 ns ceiling at 1.2 V stopped one tuning run with
+"timestep too small", 3 ns stopped one mismatch sample and 5 ns let single periods jump by
+0.4 %, and from 1.35 V up 1 ns moved single frequencies by up to 0.026 % and the linearity by
+0.33 % (tt, 3.0 V). The options in [spice] were held: chgtol = 1e-15 moved f by 0.24 % on the
+osc deck and reltol = 2e-4 by 0.11 %.
+
 
 Change A
 --------
