@@ -245,8 +245,9 @@ it does not yet meet the 100 CPU-minutes set for the whole CI with room to spare
 What was tried and left out:
 
 * cosim with a 1 ns ceiling took 14 % fewer time points at tt (110,686 against 128,916), about
-  1.7 CPU-minutes of a CI run, but the slow corner's boundary edge, 2.5 ns before the window
-  opens, then fell inside it, so the count moved from 138 to 137 (count error 1 to 0).
+  1.7 CPU-minutes of a CI run, but at the slow corner the boundary edge, which falls 2.5 ns
+  before the window opens and which the counter saw inside it through the level shifter's
+  delay, was then no longer counted, so COUNT moved from 138 to 137 (count error 1 to 0).
 * KLU in place of Sparse saved 2.5 % on mismatch_low (eight runs at tt and fast).
 * The mismatch_high changes above (a shorter wait, a 1 ns ceiling, trtol = 1).
 
