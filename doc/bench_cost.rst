@@ -147,7 +147,10 @@ samples 70001 to 70100) at tt gave:
      - 0.3153 to 0.4836
      - 48.16 to 54.60
 
-No run with the new 1.2 V rule stopped in the comparisons above either. Zero stops in 100 runs
+No run with the new 1.2 V rule stopped in the comparisons above either, nor did 30 samples of
+the same draw at the fast process with 3.0 V and -40 C, where a two-point gain deck had stopped
+in the same way (``signoff sim signoff/chevco.toml mismatch_low --corner fast --at vdd=3.0 --at
+temp=-40 --samples 30 --seed 7``: f 0.4075 to 0.5719 MHz, duty 49.34 to 55.27 %). Zero stops in 100 runs
 only bounds the rate below 3 % (95 % confidence), so the record does not show that the stop is
 gone, only that the new rule ran through the sample at which the old one stopped and met no other.
 The record is ``runs/seeds`` (``make seeds``).
