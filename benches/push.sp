@@ -5,9 +5,12 @@
 .param vctl=1.5 trel=0.05u
 .include benches/fixture.sp
 
-* Every run waits 0.15 us after the first rising OUT edge, by which the periods have settled
-* within 0.01 %, and stops at the fourth rising edge after that, near 1.5 us at the slow
-* corner. The bound only ends a ring that runs too slowly, which then fails for want of edges.
+* Three runs, each from PD high. The first waits 0.15 us after the first rising OUT edge, by
+* which the periods have settled within 0.01 %, measures three periods at 1.5 V, then steps Vctl
+* to 1.7 V at a rising edge and measures again after the same wait. The 5 MHz point is then
+* measured at the corner's supply and at the stepped supply, each from its own release, so the
+* two frequencies whose difference is the figure are taken alike. A measurement that reaches the
+* bound writes no record, so the bench fails.
 .control
 save v(OUT) v(HALF) v(VDD)
 
@@ -19,9 +22,9 @@ let bound = 4u
 stop when v(OUT) > $&threshold
 tran 0.5n $&bound 0 0.5n
 if time[length(time) - 1] < bound
-  let settle = time[length(time) - 1] + 0.15u
+  let mark = time[length(time) - 1] + 0.15u
   delete all
-  stop when time > $&settle
+  stop when time > $&mark
   resume
 end
 let rise = 0
@@ -38,18 +41,16 @@ while rise < 4
   end
   let rise = rise + 1
 end
-delete all
-meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
-meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&mark
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&mark
 let f1 = 3/(edge_b - edge_a)
 set f1 = "$&f1"
+
 alter vctl_src dc = 1.7
-stop when v(OUT) > $&threshold
-tran 0.5n $&bound 0 0.5n
 if time[length(time) - 1] < bound
-  let settle = time[length(time) - 1] + 0.15u
+  let mark = time[length(time) - 1] + 0.15u
   delete all
-  stop when time > $&settle
+  stop when time > $&mark
   resume
 end
 let rise = 0
@@ -66,9 +67,8 @@ while rise < 4
   end
   let rise = rise + 1
 end
-delete all
-meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&settle
-meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&settle
+meas tran edge_a when v(OUT)=v(HALF) rise=1 from=$&mark
+meas tran edge_b when v(OUT)=v(HALF) rise=4 from=$&mark
 let f2 = 3/(edge_b - edge_a)
 set f2 = "$&f2"
 let target = 1.5 + 0.2*(5e6 - $f1)/($f2 - $f1)
@@ -113,7 +113,9 @@ foreach supply $nominal $stepped
     let rise = rise + 1
   end
   delete all
-  wrdata push_{$supply}.txt v(OUT) v(VDD)
+  if time[length(time) - 1] < bound
+    wrdata push_{$supply}.txt v(OUT) v(VDD)
+  end
 end
 .endc
 .end
