@@ -158,7 +158,8 @@ gain-mismatch: netlists layout model venv
 	-signoff run records/gain_mismatch.toml --only spec | tee build/gain_mismatch.log
 	mkdir -p runs/gain-mismatch
 	cp build/signoff/gain_mismatch/spec/table.md build/signoff/gain_mismatch/spec/values.csv runs/gain-mismatch/
-	python3 -m measure.spread runs/gain-mismatch/values.csv > runs/gain-mismatch/spread.csv
+	python3 -m measure.points --figures build/signoff/gain_mismatch/spec/slope > runs/gain-mismatch/samples.csv
+	python3 -m measure.spread runs/gain-mismatch/samples.csv --figure gain_mhz_per_v > runs/gain-mismatch/spread.csv
 
 # FIRST EDGE AGAINST VCTL
 # Once outside CI: the first OUT edge after power-down release at 1.2, 1.35, 1.8 and 2.4 V.

@@ -405,3 +405,120 @@ the trigger's own current weigh more.
 
 *Fix, not yet done.* A ring point near the floor current, with a period law that allows for
 it. Until then the datasheet gives the model's error below 1.35 V as measured.
+
+V-to-I clamp that was too soft
+------------------------------
+
+The first clamp for a control voltage above the tuning range was a PMOS comparator on a tap of R
+that injected into the OTA's diode. X still reached 2.72 V at fast, 1.27 times the current into
+VREF at 2.4 V against at most 1.25, and the clamp's own loop had 5 deg of phase margin.
+
+*Cause.* A 50 to 1 mirror followed the comparison, and its 75 nA diode node put a pole near the
+clamp loop's crossover. The comparison also only bent the OTA's drive instead of taking it over.
+
+*Fix.* The clamp acts through the OTA's own inputs: cascodes on both input branches take their
+gate from VCL, and a small device steers the input branch's current to the diode once X nears
+VCL, so the main loop holds X and the clamp costs no current in the tuning range.
+
+Clamp level that followed the process
+-------------------------------------
+
+VCL from a PMOS pair run at a current ratio (twice VREF plus an overdrive term) spread 1.8 to 1
+between slow and fast, so no ratio kept the clamp off at 2.4 V at slow and the current ratio under
+1.25 at fast. An unequal cascode pair (one four times the other) also let VCL reach the OTA output
+in normal operation, and the loop bench read a negative loop gain at slow, 2.4 V.
+
+*Cause.* An overdrive term follows mobility and threshold, and VREF follows X through its 100 Ohm
+while the loop is open.
+
+*Fix.* VCL is twice VREF plus the body effect of an NMOS sourced on VREF, matched by a second
+NMOS, which held 0.28 to 0.32 V over the corners and crossings. The cascodes are matched, and
+the steering device is a separate quarter-width device.
+
+Forced node low with one cascode
+--------------------------------
+
+With a cascode on the VCTL branch alone, X ran 4 to 5 mV below Vctl across the range at fast.
+
+*Cause.* The two input devices saw different drain voltages.
+
+*Fix.* A matched cascode on the sensing branch too. This also took the OTA's systematic offset
+at 1.2 V from +0.96 to +0.07 mV, which lowered f(1.2 V) by about 4.5 % before R changed.
+
+Phase margin lost to long cascodes
+----------------------------------
+
+With 16/2 um input cascodes the V-to-I loop's phase margin at fast fell from 70.6 to 61.8 deg.
+
+*Cause.* The cascodes' capacitance added a pole at the OTA's internal nodes.
+
+*Fix.* 8/1 um cascodes, 66.5 deg at fast and 63.5 deg at ff, -40 C, 3.0 V.
+
+Clamp reference slow to wake
+----------------------------
+
+With the clamp reference at 0.3 uA, VCL took about 1 us to recover from the OTA's start, and the
+curve record's 2.7 V point at fast failed its settled-period check (0.261 % against 0.2 %).
+
+*Cause.* The reference node charged from its own small current after release.
+
+*Fix.* The reference runs at about 1 uA (2.3 uA more supply current), and VCL settles 0.6 us
+after release.
+
+Single tuning run at trtol 1
+----------------------------
+
+A tuning run that stepped every point from 1.2 to 2.4 V inside one transient at trtol = 1 with a
+20 ns ceiling read f(2.4 V) 0.19 % low and the gain 0.2 % low (tt, 3.0 V), over the 0.2 % by which
+a deck may move a figure.
+
+*Cause.* Error control at trtol = 1 with a coarse ceiling is sharp on the slow ramps of 1.2 V but
+loose on the edges that set the step from 1.35 V up.
+
+*Fix.* The 1.2 V point has its own release under error control, and the run from 1.35 V up keeps
+the 0.5 ns ceiling at trtol = 7.
+
+Tuning periods taken too soon after a step
+------------------------------------------
+
+Periods taken from the second rising edge after each step of Vctl moved f at 2.25 and 2.4 V by up
+to 0.038 % at the fast, cold crossing, and the linearity by 0.42 %.
+
+*Cause.* The V-to-I loop and the sources still settle in the first periods after a step.
+
+*Fix.* A wait of 0.15 us after each step, as after a release. The largest move fell to 0.006 %,
+and the linearity's to 0.062 %, at the same cost.
+
+Pushing measured after a step
+-----------------------------
+
+With the nominal 5 MHz point measured after a step from 1.7 V, it read 0.009 % high at slow, and
+the pushing figure moved by 0.32 %.
+
+*Cause.* The figure is the difference of two frequencies 2.8 % apart, so it magnifies any
+difference in how the two are taken.
+
+*Fix.* The 5 MHz point is measured on each supply from its own release.
+
+Timestep too small at a Schmitt trip
+------------------------------------
+
+About one run in 30 to 100 stops with "timestep too small ... trouble with node vctl" as the
+Schmitt trigger switches: sample 70021 at tt with a 1 ns ceiling at 1.2 V, and samples 6 (before
+the clamp) and 5 (after it) of the two-point gain record at ff, -40 C, 3.0 V, at 1.35 V with a
+0.5 ns ceiling (``runs/gain-mismatch``).
+
+*Cause.* A knife-edge of ngspice's Newton iteration at the regenerative switching instant, not the
+control pin. The step was cut 15 times down to 1.25e-21 s with 1414 iterations at that point, and
+raising itl4 changed nothing. ngspice names VCTL because it is the first free node it checks, and
+VCTL moved by under 20 uV before the stop. Stopped at the last good point and resumed unchanged,
+the run stopped again, while a 5 ppm change of the 20 pF on VCTL or 0.1 % on the OUT load, or
+1 aF from every node to ground (cshunt), let the same run through. 1 aF on every node also
+stopped another sample of the same 30 that had run through without it, so no option tried
+removes the stop, it only moves it to other samples.
+
+*Fix, partial.* At 1.2 V the decks run under error control (trtol = 1, 20 ns ceiling), and the
+100 samples outside the specification's own at tt ran with no stop, against one stop with the
+old deck (``runs/seeds``). The sign-off's own samples and corners run through. The rate at 1.35 V
+and above is not changed, so a new sample or corner can still meet a stop, which then voids its
+row rather than passing it.

@@ -10,34 +10,47 @@ import numpy as np
 from .wrdata import MeasureError
 
 SAMPLE = re.compile(r"^(?P<corner>.+) sample (?P<index>[0-9]+)$")
+RUN_SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<index>[0-9]+)$")
 
 
-def read_samples(path):
-    """Mismatch samples of a signoff values.csv, as {(row, corner): [values in sample order]}."""
+def read_samples(path, figure=None):
+    """Mismatch samples as {(row or figure, corner): [values in sample order]}.
+
+    The file is either a signoff values.csv (row, where, value), or, with figure, the CSV of
+    figures that `python3 -m measure.points --figures` collects from each run's log (run, figure,
+    value), which still holds the samples of a row that signoff left unmeasured.
+    """
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
-    if not records or not {"row", "where", "value"} <= set(records[0]):
-        raise MeasureError(f"{path}: not a values.csv with row, where and value columns")
+    columns = {"run", "figure", "value"} if figure else {"row", "where", "value"}
+    if not records or not columns <= set(records[0]):
+        raise MeasureError(f"{path}: no {', '.join(sorted(columns))} columns")
 
     samples = {}
     for record in records:
-        found = SAMPLE.match(record["where"] or "")
+        if figure:
+            if record["figure"] != figure:
+                continue
+            found, name = RUN_SAMPLE.match(record["run"] or ""), figure
+        else:
+            found, name = SAMPLE.match(record["where"] or ""), record["row"]
         if not found:
             continue
+        place = f"{name} at {found['corner']} sample {found['index']}"
         try:
             value = float(record["value"])
         except (TypeError, ValueError):
-            raise MeasureError(f"{path}: {record['row']} at {record['where']} has no number ({record['value']!r})") from None
+            raise MeasureError(f"{path}: {place} has no number ({record['value']!r})") from None
         if not math.isfinite(value):
-            raise MeasureError(f"{path}: {record['row']} at {record['where']} is not finite")
-        key = (record["row"], found["corner"])
+            raise MeasureError(f"{path}: {place} is not finite")
+        key = (name, found["corner"])
         samples.setdefault(key, {})
         index = int(found["index"])
         if index in samples[key]:
-            raise MeasureError(f"{path}: {record['row']} at {record['where']} appears twice")
+            raise MeasureError(f"{path}: {place} appears twice")
         samples[key][index] = value
     if not samples:
         raise MeasureError(f"{path}: no mismatch samples")
@@ -57,10 +70,11 @@ def summary(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.spread",
                                      description="Lowest, highest, mean and sigma of each mismatch row in a signoff values.csv.")
-    parser.add_argument("values", type=Path, help="values.csv of a signoff run")
+    parser.add_argument("values", type=Path, help="values.csv of a signoff run, or the CSV of measure.points --figures")
+    parser.add_argument("--figure", help="read the CSV of measure.points --figures and take this figure")
     args = parser.parse_args(argv)
     try:
-        rows = [(row, corner, summary(values)) for (row, corner), values in read_samples(args.values).items()]
+        rows = [(row, corner, summary(values)) for (row, corner), values in read_samples(args.values, args.figure).items()]
     except MeasureError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1

@@ -52,3 +52,19 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_one_sample_has_no_spread():
     with pytest.raises(MeasureError):
         summary([1.0])
+
+
+def test_figures_csv(tmp_path):
+    path = tmp_path / "samples.csv"
+    path.write_text("run,figure,value\n"
+                    "fast_vdd_3.0_sample_2,gain_mhz_per_v,19\n"
+                    "fast_vdd_3.0_sample_1,gain_mhz_per_v,18\n"
+                    "fast_vdd_3.0_sample_1,f_low_mhz,3\n"
+                    "fast_vdd_3.0,gain_mhz_per_v,18.5\n")
+    assert read_samples(path, "gain_mhz_per_v") == {("gain_mhz_per_v", "fast_vdd_3.0"): [18.0, 19.0]}
+
+
+def test_figures_csv_needs_its_columns(tmp_path):
+    path = write(tmp_path, "gain,fast sample 1,10,MHz/V,schematic\n")
+    with pytest.raises(MeasureError, match="columns"):
+        read_samples(path, "gain_mhz_per_v")

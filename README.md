@@ -5,8 +5,10 @@ chevco is a current-starved ring VCO hard macro in IHP SG13G2, built on sg13_hv 
 switched-capacitor converter from below 0.8 MHz at Vctl = 1.2 V to above 12 MHz at 2.4 V, and
 its selling point is a straight tuning line.
 
-An OTA forces Vctl onto the node X, across a 35 kOhm rppd resistor to the 1.2 V VREF pin, so the
-PMOS pass device carries Iv = (Vctl - Vref)/R. The bias block mirrors the 10 uA reference on IBIAS
+An OTA forces Vctl onto the node X, across a 36 kOhm rppd resistor to the 1.2 V VREF pin, so the
+PMOS pass device carries Iv = (Vctl - Vref)/R. Above the tuning range the OTA clamps X near
+2.6 V (twice VREF plus the body effect of an NMOS sourced on VREF), so a control voltage that
+runs to VDD draws at most about 1.2 times the current into VREF that 2.4 V draws. The bias block mirrors the 10 uA reference on IBIAS
 through equal units, eight in parallel against six in series, into two base currents of about
 0.21 uA (I0). One is sunk from X, so the pass device carries Iv + I0 and the loop keeps its gain
 at Vctl = Vref. The other is sourced into the summing node SUM beside a half copy of the pass
@@ -349,6 +351,9 @@ These targets run outside CI and record their results under `runs/`:
 | `make crossings` | `runs/crossings`, each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make curve` | `runs/curve`, the whole VCO from Vctl = 0 V to VDD at each corner's supply (`records/curve.toml`) |
 | `make pd-entry` | `runs/pd-entry`, OUT when PD rises inside a high pulse (`records/pd_entry.toml`) |
+| `make gain-mismatch` | `runs/gain-mismatch`, the two-point slope over 30 seeds at the two crossings where the gain is highest and lowest (`records/gain_mismatch.toml`) |
+| `make first-edge` | `runs/first-edge`, the first OUT edge after release at 1.2, 1.35, 1.8 and 2.4 V (`records/first_edge.toml`) |
+| `make seeds` | `runs/seeds`, the 1.2 V mismatch bench in 100 samples outside the specification's own, with every simulator stop listed (`records/seeds.toml`) |
 | `make model-corners` | `model/corners/CORNER.spice`, the committed parameter set of each corner, from a fresh fit |
 | `make model-sweep` | `runs/model-sweep`, the committed sets against the whole VCO below Vref, and the model from 0 to 2.4 V, at each corner and supply end |
 | `make record RUN=NAME` | `runs/NAME`, the tables and points of the last whole sign-off run |
