@@ -114,10 +114,10 @@ kitrules: layout
 flow:
 	python3 flow/run.py
 
-# TUNING LINE at the typical corner
+# TUNING LINE at the typical corner, at its own supply and temperature
 tune: netlists layout model venv
-	signoff sim signoff/chevco.toml tune --corner tt
-	@grep '^#' build/signoff/chevco.sim.tune/spec/tune/tt_vdd_*/post.log
+	signoff sim signoff/chevco.toml tune --corner tt --at vdd=3.3 --at temp=27
+	@grep '^#' build/signoff/chevco.sim.tune/spec/tune/tt_*/post.log
 
 unit: venv
 	python3 -m pytest -q tests

@@ -45,6 +45,10 @@ module reset_tb;
     if (count < 14'd70 || count > 14'd90 || pass !== 1'b1)
       $display("# measurement: count %0d pass %b, expected 70 to 90 and 1", count, pass);
 
+    // A 16-cycle window at 1 MHz holds 80 edges of the 5 MHz clock, give or take the one that
+    // the synchronizers can move across either end.
+    $display("window_count_error = %0d", count > 14'd80 ? count - 14'd80 : 14'd80 - count);
+
     // TEST low in mid-window, then a second measurement
     test = 1'b0;
     #3000 test = 1'b1;

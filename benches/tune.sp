@@ -13,7 +13,7 @@
 * bounds only end a ring that runs too slowly, and a point that reaches its bound writes no
 * record, so the bench fails for want of that point rather than reading an earlier point's
 * periods.
-* At 1.2 V error control sets the step, at trtol = 1 under a 20 ns ceiling. From 1.35 V up the
+* At 1.2 V error control sets the step, at trtol = 1 under a 10 ns ceiling. From 1.35 V up the
 * edges set it, so that run keeps the default trtol and a 0.5 ns ceiling. Run at trtol = 1 with
 * a 20 ns ceiling, f(2.4 V) came out 0.19 % low (tt, 3.0 V), so the second run cannot continue
 * the first.
@@ -27,7 +27,7 @@ let threshold = @vhalf[dc]
 let bound = 24u
 option trtol=1
 stop when v(OUT) > $&threshold
-tran 1n $&bound 0 20n
+tran 1n $&bound 0 10n
 let rise = 1
 while rise < 5
   delete all

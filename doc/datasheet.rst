@@ -4,7 +4,7 @@ chevco datasheet
 chevco is a current-starved ring VCO hard macro in IHP SG13G2, built on sg13_hv devices for a
 3.0 to 3.6 V supply and -40 to 105 C. It clocks the pulse-frequency-modulation loop of an
 on-die switched-capacitor converter from below 0.8 MHz at Vctl = 1.2 V to above 12 MHz at
-2.4 V along a straight line. An OTA forces Vctl - Vref across a 35 kOhm rppd resistor, and the
+2.4 V along a straight line. An OTA forces Vctl - Vref across a 36 kOhm rppd resistor, and the
 current that results, added to a small base current, ramps a 0.44 pF cap_cmim between the
 thresholds of a six-transistor Schmitt trigger. A frequency counter on the 1.2 V core supply
 lets a production tester check the part in a few hundred microseconds, and a Verilog-A model
@@ -45,8 +45,12 @@ Operating conditions
 --------------------
 
 - VDD 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, junction temperature -40 to 105 C.
-- VREF at 1.2 V from a source that can sink the V-to-I current. It is 32 to 38 uA at
-  Vctl = 2.4 V and at most 64.8 uA at Vctl = VDD (fast corner, run ``runs/curve``).
+- VREF at 1.2 V from a source that can sink the V-to-I current. It is 31.7 to 37.9 uA at
+  Vctl = 2.4 V. Above the tuning range the V-to-I stage clamps its forced node near 2.6 V, so
+  with Vctl at VDD the pin sinks 1.17 to 1.19 times its current at 2.4 V (row vref_overload),
+  and at most 45.6 uA anywhere from Vctl = 0 V to VDD (ff, -40 C, 3.0 V, schematic V-to-I with
+  the extracted core, ``signoff sim signoff/chevco.toml vref`` on commit a39f178). Below
+  Vref the pin sinks the clamp reference's 0.8 to 1.2 uA (``runs/curve``).
 - IBIAS 10 uA into the pin. The benches feed it from a current source with 10 MOhm in parallel.
 - VCTL is characterised driven through 1 kOhm with 20 pF on the node, the benches' stand-in for
   a loop-filter output.
@@ -120,23 +124,19 @@ last row of the gain table is that crossing, whose f(1.2 V) is not judged.
 .. image:: duty.png
 
 The pass device carries Iv plus one base current I0, so the V-to-I loop keeps its gain at
-Vctl = Vref and f(1.2 V) settles within about 3 us of release. Below Vref - I0 R (about
-1.193 V) the pass device turns off, the sink holds the forced node there, and the VCO runs on
-2 I0 alone, about two thirds of f(1.2 V) (0.254 MHz at slow), so it never stops. The curve plot
-below was recorded before the pass device carried I0 (``runs/curve``), when the low end was
-flat at f(1.2 V) from 0 V up, and has not been recorded again. Above the judged line it rises
-until the V-to-I stage runs out of headroom. At the top of the curve the slope first steps up
-to about twice its value for one 0.15 V step (near 2.9 V at tt, 2.7 V at slow and 3.2 V at
-fast), and then the curve flattens, at 30.9 MHz at tt, 24.4 MHz at slow and 37.4 MHz at fast
-(run ``runs/curve``, extracted core). We have not traced the cause of that step, which lies
-outside the judged line. The curve never folds back: no point of the 0 V to VDD sweep lies
-below the one before it. The current into VREF follows Iv and levels off with the
-frequency.
+Vctl = Vref, and X settles within 0.1 mV 2.9 to 3.4 us after release (48 us runs at 3.0 V
+without mismatch, design failures, "Slow settling at Vctl = Vref"). Below Vref - I0 R (about
+1.19 V) the pass device turns off, the sink holds the forced node there, and the VCO runs on
+2 I0 alone, about two thirds of f(1.2 V) (0.254 to 0.268 MHz, ``runs/curve``), so it never
+stops. Above the judged line the V-to-I stage clamps X near 2.6 V, so f levels off at 18.1 to
+22.4 MHz at VDD with no step larger than the line's own (the largest above 2.4 V is 1.64 to
+1.83 MHz for 0.15 V, against 2.01 to 2.58 MHz inside the line) and never folds back
+(``runs/curve``, extracted core, each corner at its own supply).
 
 .. image:: curve.png
 
-Supply current rises with frequency at about 7.5 uA per MHz at tt, from 46 uA on the base
-current alone (run ``runs/curve``, extracted core).
+Supply current rises with frequency at about 7.8 uA per MHz at tt, from 48 uA on the base
+currents alone, and reaches 203 uA at Vctl = VDD (run ``runs/curve``, extracted core).
 
 .. image:: supply_current.png
 
@@ -154,6 +154,24 @@ value. The current in power-down is at most 2.9 nA at 105 C (fast). These figure
 ``runs/full``, extracted core.
 
 .. image:: startup.png
+
+The first edge depends on the control voltage, because near Vref the V-to-I loop and the bias
+wake on the base currents alone. The first full-swing OUT edge after release, at each corner and
+supply end (``runs/first-edge``, extracted core; only 1.8 V carries a limit, 1 us):
+
+======  ======  ==========  ===========  ==========  ==========
+corner  VDD     1.2 V (us)  1.35 V (us)  1.8 V (us)  2.4 V (us)
+======  ======  ==========  ===========  ==========  ==========
+tt      3.0 V   4.08        0.761        0.497       0.477
+tt      3.6 V   4.34        0.799        0.509       0.484
+slow    3.0 V   4.62        0.907        0.590       0.555
+slow    3.6 V   4.98        0.963        0.609       0.566
+fast    3.0 V   3.14        0.588        0.396       0.388
+fast    3.6 V   3.39        0.622        0.405       0.396
+======  ======  ==========  ===========  ==========  ==========
+
+A converter that starts its clock near the bottom of the line should allow 5 us for the first
+edge, or release the part at a higher control voltage and then step it down.
 
 Verilog-A model
 ---------------

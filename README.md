@@ -196,9 +196,12 @@ row model_agreement at both supply ends.
 Each frequency is taken over the last three periods of its run, and the period before them must
 agree with their mean to 0.1 %, so a run cut short fails instead of reading a settling VCO. A
 ring run lasts 0.2 us before release and six periods of a guess that takes ct_dv as 0.33 pC per
-volt of VDD, a tenth or more above every fit. A whole-VCO run lasts 1 us after release, for the
-first edge (at most 0.92 us, slow corner at 1.35 V and 3.6 V) and the control loop's settling,
-and then five periods of the model. Every transient keeps a 1 ns maximum step. In the typical
+volt of VDD, a tenth or more above every fit. The whole VCO is released once, at 1.35 V, and
+runs 1 us for the first edge (at most 0.92 us, slow corner at 1.35 V and 3.6 V) and the control
+loop's settling, then five periods of the model. It is then stepped to 1.8 V and to 2.4 V, each
+time for a 0.5 us wait and five more periods. With a 0.15 us wait the fast corner at 3.0 V read
+1.8 V 0.4 % off its settled value, and with 0.5 us every point of every corner and supply end
+lies within 0.02 % of a run released at that point. Every transient keeps a 1 ns maximum step. In the typical
 corner at 3.0 V, steps from 0.5 to 4 ns moved no ring or whole-VCO frequency by more than 0.06 %,
 and steps up to 8 ns made the runs hardly shorter, because the edges rather than the ramps set the
 number of steps. A failed simulation, a record without the edges it needs, or a missing or
@@ -276,7 +279,7 @@ the tester. TEST low resets both domains. The datasheet gives its timing.
 |---|---|---|
 | cosim | the whole transistor VCO, the level shifter and the counter in d_cosim (Verilator), a 1 MHz TCLK through 1 kOhm, a 16-cycle window at Vctl = 1.8 V, at every corner | test_count: COUNT against the OUT edges inside the window, at most 1 |
 | logic | the counter in d_cosim beside the Verilog-A model, 16 cases: every window code, limits at and beside the count, 0.3 MHz, an overflowing count, a dead part, a VCO stopped in mid-window, TEST low in mid-window | logic_bench: failures, 0 |
-| reset | Icarus from power-up with TEST driven from X to low, one measurement, then TEST low in mid-window | reset_test: output bits ever unknown after the first reset, 0 |
+| reset | Icarus from power-up with TEST driven from X to low, one measurement, then TEST low in mid-window | reset_test: output bits ever unknown after the first reset, 0; window_count: edges of a 5 MHz clock in a 16-cycle window against 80, at most 1 |
 | flow | `flow/run.py`: the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) with CORNERS = slow fast, then OpenSTA at each corner alone with a 5 % derate | flow_violations, slack_slow, slack_fast |
 
 `benches/counter_cosim.v` wraps the counter for d_cosim. ngspice's vlnggen shim sets an input bit
@@ -333,15 +336,16 @@ and the reviews of the plan and of the first circuit in `doc/design_review.rst`.
 ## Commands
 
 `make` netlists the schematics, draws the layouts into `build/`, compiles the Verilog-A model
-(which every sign-off bench loads) and runs the tuning bench at the typical corner. `make test`
+(which every sign-off bench loads) and runs the tuning bench at the typical corner's own supply
+and temperature (3.3 V, 27 C). `make test`
 is what CI runs: the netlists, the layouts, the Verilog-A model, the
 counter's d_cosim library, the kit-rule script on every drawn GDS, the unit tests and `signoff
 run` on every configuration in `signoff/`. `.ci/run` installs what is missing (make, patch, g++,
 python3-venv), makes the virtual environment under `build/venv` with the packages of
 `requirements.txt`, runs `make` on the clean checkout as a new user would, then `make test`,
 and prints `signoff/pending`, its wall time and its CPU-minutes (user plus system time of
-everything it ran). CI may run on a machine with two cores, so the whole is held under 150
-CPU-minutes. Every
+everything it ran). CI may run on a machine with two cores, so the whole is held under 100
+CPU-minutes, which leaves room for the Schmitt rail and the macro's extraction within 150. Every
 python3 that the Makefile starts, the benches' post scripts included, is that environment's.
 
 These targets run outside CI and record their results under `runs/`:
