@@ -33,12 +33,15 @@ abridge_out [window pass done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 
 * DONE rises near 22.7 us at every corner, so the run ends at 23 us. XSPICE devices make ngspice
 * cut trtol from 7 to 1 for the whole run, which nearly doubled its time steps. xtrtol keeps the
-* analog part at the trtol of every other bench.
+* analog part at the trtol of every other bench. The ceiling is 1 ns, which gave the same count
+* and edges as 0.5 ns at every corner on the clamped V-to-I stage with 14 % fewer time points.
+* On the circuit before the clamp it took COUNT at slow from 138 to 137 against 137 edges, because
+* a boundary edge 2.5 ns before the window no longer reached the counter inside it.
 .control
 set xtrtol=7
 save v(OUT) v(VDD) v(a_window) v(a_pass) v(a_done)
 + v(a_c13) v(a_c12) v(a_c11) v(a_c10) v(a_c9) v(a_c8) v(a_c7) v(a_c6) v(a_c5) v(a_c4) v(a_c3) v(a_c2) v(a_c1) v(a_c0)
-tran 0.5n 23u 0 0.5n
+tran 0.5n 23u 0 1n
 wrdata cosim.txt v(OUT) v(VDD) v(a_window) v(a_pass) v(a_done)
 + v(a_c13) v(a_c12) v(a_c11) v(a_c10) v(a_c9) v(a_c8) v(a_c7) v(a_c6) v(a_c5) v(a_c4) v(a_c3) v(a_c2) v(a_c1) v(a_c0)
 .endc

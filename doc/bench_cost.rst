@@ -8,7 +8,7 @@ Two changes since commit 1be3247 cut the benches of a whole sign-off run of chev
 91 to 66 CPU-minutes and bring ``.ci/run`` from 116 to 123 CPU-minutes down to
 about 98 to 105, an estimate from single-bench runs:
 
-* At Vctl = 1.2 V error control sets the step, at trtol = 1 under a 20 ns ceiling, in place of a
+* At Vctl = 1.2 V error control sets the step, at trtol = 1 under a 10 ns ceiling, in place of a
   fixed 1 ns ceiling at the default trtol of 7.
 * The tuning, power and pushing benches step Vctl inside a transient instead of starting a new
   transient from PD high for every point: two releases in place of nine for tune, one in place
@@ -52,7 +52,8 @@ Time steps and options
 ----------------------
 
 * At 1.2 V (mismatch_low, and the first tuning run) ``option trtol=1`` is set in the deck's
-  control block before the transient, with a 20 ns ceiling. The option reaches the run: the
+  control block before the transient, with a 20 ns ceiling at first and 10 ns now (see "The 1.2 V
+  ceiling after a whole run"). The option reaches the run: the
   records of the 12 mismatch_low runs of the comparison below fell from 205,632 to 62,397 time
   points.
 * From 1.35 V up the step stays at 0.5 ns and trtol at 7. Here the edges set the step, and at
@@ -253,6 +254,66 @@ What was tried and left out:
   delay, was then no longer counted, so COUNT moved from 138 to 137 (count error 1 to 0).
 * KLU in place of Sparse saved 2.5 % on mismatch_low (eight runs at tt and fast).
 * The mismatch_high changes above (a shorter wait, a 1 ns ceiling, trtol = 1).
+
+The 1.2 V ceiling after a whole run
+-----------------------------------
+
+The first clean-clone CI with these decks and the clamped V-to-I stage (commit 66377a8) refused 3 of
+the 30 slow samples of mismatch_low: their measured periods spread by 1.09 to 1.23 %, over the
+0.2 % of the settled-period check. Slow sample 10, run again from its own deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ceiling, trtol
+     - Periods after the first edge (ns)
+     - CPU-s
+   * - 1 ns, 7 (old deck)
+     - 2754.9, 2754.5, 2754.5, 2754.5
+     - 22.9
+   * - 20 ns, 1
+     - 2720.5, 2722.7, 2754.2, 2754.3
+     - 11.5
+   * - 10 ns, 1
+     - 2754.6, 2754.3, 2754.3, 2754.3
+     - 12.7
+   * - 5 ns, 1
+     - 2755.0, 2754.7, 2754.7, 2754.7
+     - 14.9
+   * - 10 ns, 3
+     - 2753.7, 2753.6, 2753.6, 2753.5
+     - 10.9
+
+A 20 ns ceiling thus let whole periods come out 1.2 % short, which the check only catches when
+the short and the right periods are mixed. At 10 ns and trtol = 1 six samples (slow 1, 5, 20, tt 7,
+fast 3 and fast at 3.0 V 4) gave f within 0.02 % of the 1 ns deck, while trtol = 3 let single
+periods jump by 0.6 % at slow samples 5 and 20. The 1.2 V decks (mismatch_low and the first
+tuning run) now use 10 ns at trtol = 1, and the 30 slow samples then all passed, at 13.9 CPU-s a
+run with eight runs at a time. ``runs/seeds`` was recorded again with this deck.
+
+Three more savings came after that CI run:
+
+* The README's first command ran the tuning bench at tt for every row that carries it, four runs
+  with the two crossings, and now runs it once at tt's own 3.3 V and 27 C.
+* The planted window fault (one tester cycle too many) was caught by the logic bench, whose
+  d_cosim run took 150 s again for the fault. The Icarus reset bench now counts a 5 MHz clock in a
+  16-cycle window against 80 (project row window_count, at most 1), which reads 0 on the counter
+  and 5 with the fault, in well under a second.
+* cosim runs under a 1 ns ceiling. At every corner it gave the same count and edges as the
+  0.5 ns deck (150, 133 and 170 at tt, slow and fast), for about 9 % less CPU time.
+Three more were tried and left out:
+
+* mismatch_high with a 0.1 us wait after the first edge in place of 0.15 us, which the earlier
+  comparison had passed on two samples a corner: on the clamped V-to-I stage 26 of the 90
+  samples were refused by the settled-period check, most at the fast corner.
+* mismatch_high at chgtol = 1e-15 saved 2 to 20 % a run and moved the duty by at most 0.016 %,
+  but 4 of its 90 samples stopped with "timestep too small" at a Schmitt trip, against none at
+  1e-16.
+* The model bench's whole VCO released once at 1.35 V and stepped to 1.8 and 2.4 V gave the same
+  frequencies within 0.02 % (with a 0.5 us wait after each step; 0.15 us left fast at 3.0 V 0.4 %
+  off), but no less CPU time, because the edges and not the wake set its cost.
+
+@CIRESULT@
 
 Earlier round
 -------------

@@ -68,31 +68,35 @@ otherwise. Signoff writes "schematic" in its netlist column because four blocks 
 figure                                      limit                 worst                where                        source
 ==========================================  ====================  ===================  ===========================  ==========================
 OUT swing at Vctl = 1.8 V                   at least 90 % of VDD  101.7 %              fast                         extracted core
-frequency at Vctl = 1.2 V                   at most 0.8 MHz       0.511 MHz            fast, 3.0 V                  extracted core
-frequency at Vctl = 2.4 V                   at least 12 MHz       13.71 MHz            slow, 3.6 V                  extracted core
-gain (least-squares slope)                  10 to 20 MHz/V        11.12 to 18.82       slow 3.6 V, fast 3.0 V       extracted core
-linearity, share of the span                at most 4 %           2.77 %               fast, 3.0 V                  extracted core
+frequency at Vctl = 1.2 V                   at most 0.8 MHz       0.481 MHz            fast, 3.0 V                  extracted core
+frequency at Vctl = 2.4 V                   at least 12 MHz       13.13 MHz            ss, 105 C, 3.6 V             extracted core
+gain (least-squares slope)                  10 to 20 MHz/V        10.64 to 18.85       ss 105 C, ff -40 C           extracted core
+linearity, share of the span                at most 4 %           2.76 %               fast, 3.0 V                  extracted core
 duty at 1.2 V                               40 to 60 %            51.0 to 51.8 %       slow 3.0 V, fast 3.6 V       extracted core
 duty at 2.4 V                               40 to 60 %            50.6 to 50.8 %       slow 3.0 V, fast 3.6 V       extracted core
-f at 1.2 V, 30 seeds a corner               at most 0.8 MHz       0.510 MHz            fast, seed 9                 extracted core
-f at 1.2 V, 30 seeds, fast at 3.0 V         at most 0.8 MHz       0.615 MHz            fast 3.0 V, seed 9           extracted core
-duty at 1.2 V, 30 seeds a corner            40 to 60 %            47.1 to 53.4 %       slow seed 8, fast seed 22    extracted core
-duty at 1.2 V, 30 seeds, fast at 3.0 V      40 to 60 %            48.6 to 53.0 %       fast 3.0 V                   extracted core
-duty at 2.4 V, 30 seeds a corner            40 to 60 %            49.6 to 51.2 %       slow seed 8, fast seed 30    extracted core
-first edge after PD release, 1.8 V          at most 1 us          0.586 us             slow                         extracted core
-frequency error 5 us after release          at most 2 %           0.014 %              slow                         extracted core
-supply current at 10 MHz, 3.3 V, 27 C       at most 140 uA        116.3 uA             tt                           extracted core
-V-to-I loop phase margin, 1.2 to 2.4 V      at least 55 deg       70.6 deg             fast                         extracted core
-model against transistors, 3.0 and 3.6 V    at most 3 %           0.92 %               slow, 3.0 V                  model against extracted core
-model gain, 1.35 to 2.4 V                   10 to 20 MHz/V        12.55 to 16.07       slow, fast                   model
-counter against OUT edges, 16 cycles        at most 1 count       1 count              slow (0 at tt and fast)      extracted core and RTL
+f at 1.2 V, 30 seeds a corner               at most 0.8 MHz       0.462 MHz            fast, seed 15                extracted core
+f at 1.2 V, 30 seeds, fast at 3.0 V         at most 0.8 MHz       0.557 MHz            fast 3.0 V, seed 15          extracted core
+duty at 1.2 V, 30 seeds a corner            40 to 60 %            48.8 to 53.3 %       slow seed 1, fast seed 18    extracted core
+duty at 1.2 V, 30 seeds, fast at 3.0 V      40 to 60 %            49.9 to 53.0 %       fast 3.0 V                   extracted core
+duty at 2.4 V, 30 seeds a corner            40 to 60 %            @DUTYHIGH@           @DUTYHIGHWHERE@              extracted core
+first edge after PD release, 1.8 V          at most 1 us          0.590 us             slow                         extracted core
+frequency error 5 us after release          at most 2 %           0.007 %              slow                         extracted core
+supply current at 10 MHz, 3.3 V, 27 C       at most 140 uA        119.3 uA             tt                           extracted core
+V-to-I loop phase margin, 1.2 to 2.4 V      at least 55 deg       66.5 deg             fast                         extracted core
+VREF current at Vctl = VDD over 2.4 V       at most 1.25          1.188                slow                         extracted core
+clamp loop phase margin                     at least 55 deg       68.1 deg             fast                         extracted core
+model against transistors, 3.0 and 3.6 V    at most 3 %           0.95 %               slow, 3.0 V                  model against extracted core
+model gain, 1.35 to 2.4 V                   10 to 20 MHz/V        12.18 to 15.61       slow, fast                   model
+committed model set against the fit         at most 1 %           1.2e-8 %             tt                           model
+counter against OUT edges, 16 cycles        at most 1 count       @COSIMERR@           @COSIMWHERE@                 extracted core and RTL
 logic bench failures                        0                     0                                                 model and RTL
 outputs unknown after reset                 0                     0                                                 RTL (Icarus)
+window count against 80, Icarus             at most 1 count       0                                                 RTL (Icarus)
 counter routing and DRC violations          0                     0                                                 routed counter
 counter slack, slow library                 at least 0 ns         0.373 ns (hold)      1.08 V, 125 C                routed counter
 counter slack, fast library                 at least 0 ns         0.129 ns (hold)      1.32 V, -40 C                routed counter
 supply pushing at 5 MHz (stretch)           at most 30 %/V        28.1 %/V             tt                           extracted core
-power-down current at 105 C (stretch)       at most 100 nA        2.9 nA               fast                         extracted core
+power-down current at 105 C (stretch)       at most 100 nA        3.1 nA               fast                         extracted core
 ==========================================  ====================  ===================  ===========================  ==========================
 
 The gain at each corner and supply end, from the same run:
@@ -100,24 +104,34 @@ The gain at each corner and supply end, from the same run:
 ======  ======  ============  ==============  ==============  ==========
 corner  VDD     K (MHz/V)     f(1.2 V) (MHz)  f(2.4 V) (MHz)  linearity
 ======  ======  ============  ==============  ==============  ==========
-tt      3.0 V   15.59         0.445           19.25           2.42 %
-tt      3.6 V   13.51         0.368           16.64           1.86 %
-slow    3.0 V   12.79         0.392           15.81           2.09 %
-slow    3.6 V   11.12         0.324           13.71           1.68 %
-fast    3.0 V   18.82         0.511           23.24           2.77 %
-fast    3.6 V   16.34         0.424           20.11           2.19 %
-ff -40  3.0 V   19.43         --              23.91           2.19 %
+tt      3.0 V   15.13         0.424           18.67           2.40 %
+tt      3.6 V   13.10         0.350           16.12           1.85 %
+slow    3.0 V   12.40         0.377           15.33           2.07 %
+slow    3.6 V   10.77         0.311           13.28           1.67 %
+fast    3.0 V   18.28         0.481           22.55           2.76 %
+fast    3.6 V   15.85         0.399           19.49           2.19 %
+ff -40  3.0 V   18.85         --              23.19           2.16 %
+ss 105  3.6 V   10.64         --              13.13           2.05 %
 ======  ======  ============  ==============  ==============  ==========
 
 Tuning
 ------
 
 The tuning lines are straight from 1.2 to 2.4 V at every corner and supply end (largest
-deviation from the least-squares line at most 2.77 % of the span). The gain is lowest at slow
-with 3.6 V and highest at fast with 3.0 V, because the Schmitt hysteresis follows VDD. The
-highest gain of the whole operating range, 19.43 MHz/V, is at the fast process made cold
-(ff, -40 C, 3.0 V, bcs passives), 2.9 % inside the limit, and its own rows hold it there. The
-last row of the gain table is that crossing, whose f(1.2 V) is not judged.
+deviation from the least-squares line at most 2.76 % of the span). The gain is lowest at slow
+with 3.6 V and highest at fast with 3.0 V, because the Schmitt hysteresis follows VDD, and its
+extremes over the whole operating range sit at two crossings, the slow process made hot at
+3.6 V (10.64 MHz/V) and the fast process made cold at 3.0 V (18.85 MHz/V), each held by rows of
+its own. The last two rows of the gain table are those crossings, whose f(1.2 V) is not judged.
+
+R is sized so that the two crossings sit equally far inside the window, each by a factor of 1.06
+(10.64 against 10 and 20 against 18.85 MHz/V), a margin of 6.0 and 6.1 % of the nominal gain.
+Mismatch moves the gain too: over 30 fixed seeds the two-point slope from 1.35 to 2.4 V spread
+with a sigma of 1.03 % at the fast crossing (29 samples, one stopped in the simulator) and
+0.91 % at the slow one (``runs/gain-mismatch``, extracted core), so each nominal margin is 5.9 (fast)
+and 6.6 (slow) of its sigma, and the worst sample, scaled to the nine-point line, read 19.24 and
+10.41 MHz/V. R, Ct and the hysteresis are not trimmed, so the gain of a part follows its process
+corner.
 
 .. image:: tuning.png
 
@@ -148,10 +162,10 @@ chain inverter. A high pulse of OUT in progress when PD rises is cut short: rais
 high pulse at Vctl = 1.8 V, PD brought OUT low within 3.3 ns at every corner, so the last pulse
 lasted about 18 ns against 45 to 59 ns for a whole one, and OUT stayed low (run
 ``runs/pd-entry``, extracted core). After release OUT stays low until the first ramp reaches the
-upper threshold, so its first rising edge marks a real oscillation. The first full-swing edge comes within
-0.586 us (slow) of release, and 5 us after release the frequency is within 0.014 % of its final
-value. The current in power-down is at most 2.9 nA at 105 C (fast). These figures are from
-``runs/full``, extracted core.
+upper threshold, so its first rising edge marks a real oscillation. At Vctl = 1.8 V the first
+full-swing edge comes within 0.590 us (slow) of release, and 5 us after release the frequency is
+within 0.007 % of its final value. The VDD current in power-down is at most 3.1 nA at 105 C
+(fast). These figures are from ``runs/full``, extracted core.
 
 .. image:: startup.png
 
@@ -176,113 +190,60 @@ edge, or release the part at a higher control voltage and then step it down.
 Verilog-A model
 ---------------
 
-``model/chevco.va`` models the macro behind the same pins. The charge current is a straight
-line in Vctl, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the loop adds
-td to each half period. The hysteresis follows VDD and the loop delay shrinks with it, so each
-parameter is a straight line in VDD about 3.3 V, held at its value at 3.0 or 3.6 V outside that
-range::
+``model/chevco.va`` models the macro behind the same pins. Above the kink the charge current is a
+straight line in Vctl, each ramp of Ct between the Schmitt thresholds takes Ct dV / Ic, and the
+loop adds td to each half period. Below Vref - I0 R the pass device turns off and Ic keeps a
+floor of two base currents, which the model takes as a share of the offset. The hysteresis
+follows VDD and the loop delay shrinks with it, so each parameter is a straight line in VDD
+about 3.3 V, held at its value at 3.0 or 3.6 V outside that range::
 
     s  = min(max(VDD, 3.0), 3.6) - 3.3
-    Ic = gain (1 + gain_vdd s) (Vctl - Vref) + offset (1 + offset_vdd s)
+    G  = gain (1 + gain_vdd s)
+    I3 = offset (1 + offset_vdd s)
+    I2 = I3 floor_share (1 + floor_share_vdd s)
+    Ic = I2 + max(I3 - I2 + G (Vctl - Vref), 0)
     T  = 2 ct_dv (1 + ct_dv_vdd s) / Ic + 2 td (1 + td_vdd s),   f = 1 / T
 
 The phase is integrated with ddt on an internal node and turns at the thresholds, so it stays
 bounded in long runs. OUT and LCLK are made from it with smooth functions, PD holds the phase at
 the start of the first ramp, and the first ramp after release takes first_ramp regular ramps.
-The model bench fits one parameter set a process corner from the V-to-I stage and the delay
-stage with Ct, the Schmitt trigger and the chain, each run at 3.0 and 3.6 V, whatever supply
-the row runs at. It then compares the model with the whole transistor VCO at 1.35, 1.8 and
-2.4 V at the row's supply.
 
-The fitted sets (values at 3.3 V, supply terms in % per volt) and the agreement at each corner
-and supply end, from the model bench of ``runs/full`` (``model.csv``), fitted on the extracted
-core:
+Each corner's set is a ``.model`` card named ``chevco_va`` in ``model/corners/CORNER.spice``
+(tt, slow, fast), which a testbench includes by corner name. Every sign-off run fits each set
+once from the V-to-I stage and the delay stage with Ct, the Schmitt trigger and the chain, each
+run at 3.0 and 3.6 V (the fit bench), and holds the committed card to that fit within 1 %. The
+model bench then loads the committed card and compares the model with the whole transistor VCO
+at 1.35, 1.8 and 2.4 V at each supply end. The sets (values at 3.3 V, supply terms in 1/V as the
+model takes them) were written by ``make model-corners`` on the extracted core, and the agreement
+is the model bench of ``runs/full`` (``model.csv``):
 
-======  ============  ============  ============  ============  ==========  ============  ================  ================
-corner  gain (uA/V)   offset (uA)   ct_dv (pC)    td (ns)       first_ramp  rvtoi (kOhm)  error_pct, 3.0 V  error_pct, 3.6 V
-======  ============  ============  ============  ============  ==========  ============  ================  ================
-tt      29.31 (0.66)  0.682 (2.14)  0.862 (32.0)  3.95 (-22.4)  2.48        34.5          0.82 %            0.60 %
-slow    26.92 (0.74)  0.678 (2.08)  0.979 (30.5)  4.39 (-20.6)  2.42        37.6          0.92 %            0.61 %
-fast    32.03 (0.57)  0.693 (2.41)  0.762 (31.9)  3.72 (-16.9)  2.39        31.6          0.86 %            0.61 %
-======  ============  ============  ============  ============  ==========  ============  ================  ================
+======  ===========  =========  ===========  ==========  ======  ==========  ==========  ============  =========  =========
+corner  gain (uA/V)  gain_vdd   offset (uA)  offset_vdd  floor   ct_dv (pC)  ct_dv_vdd   td (ns)       td_vdd     error_pct
+======  ===========  =========  ===========  ==========  ======  ==========  ==========  ============  =========  =========
+tt      28.33        0.0065     0.654        0.0228      0.664   0.862       0.321       3.99          -0.228     0.86 %, 0.68 %
+slow    26.01        0.0073     0.654        0.0234      0.665   0.978       0.306       4.44          -0.205     0.95 %, 0.67 %
+fast    30.98        0.0056     0.657        0.0237      0.662   0.761       0.319       3.76          -0.171     0.89 %, 0.71 %
+======  ===========  =========  ===========  ==========  ======  ==========  ==========  ============  =========  =========
+
+The error column gives the largest error of the three points at 3.0 and at 3.6 V. first_ramp is
+2.38 to 2.47 and rvtoi 32.7 to 39.0 kOhm.
 
 The model leaves out these effects:
 
 - The whole VCO's first edge after release comes later than the model's, because the OTA and the
   bias wake with it. The model's start-up is not held to the transistors.
 - The duty cycle is exactly 50 % and the supply current is not modelled.
-- The offset holds for the 10 uA reference, and each process corner takes its own set. The
-  sets are fitted at the corners' own temperatures, and the model has no temperature term.
-
-The model's line from 1.2 to 2.4 V in 10 mV steps at each corner is recorded in
-``runs/model-sweep``.
-
-Test counter
-------------
-
-The counter (``rtl/counter.sv``) counts rising edges of LCLK over a window of tester cycles and
-compares the count with two limits. Its sequence is owned by the TCLK domain:
-
-#. TEST low resets both domains at once. When TEST rises, the TCLK domain leaves reset on the
-   second TCLK edge, and the VCO domain on the second LCLK edge, after which it raises a ready
-   flag.
-#. The ready flag crosses into the TCLK domain through two flip-flops. The window then opens for
-   16 << WIN tester cycles (codes 5 to 7 read as 256) and crosses into the VCO domain through
-   two flip-flops.
-#. A 14-bit count of LCLK edges runs while the synchronized window is high. It stops at 16383,
-   and a further edge sets an overflow flag.
-#. When the synchronized window falls, a done flag crosses back. The TCLK domain then takes the
-   count, which has been static for two tester cycles, and raises DONE with PASS.
-
-PASS is high only when DONE is high, LO <= COUNT <= HI and the count did not overflow. If the
-ready flag has not returned 16 tester cycles after the TCLK domain leaves reset, or the done
-flag 16 cycles after the window closes, DONE rises with PASS low and COUNT at zero, so a part
-whose VCO is stopped or absent fails instead of hanging the tester.
-
-===============  =====================================================================
-output           meaning
-===============  =====================================================================
-DONE             the measurement is over, held until TEST falls
-PASS             LO <= COUNT <= HI and no overflow, valid with DONE
-COUNT[13:0]      LCLK edges counted in the window, valid with DONE, zero after a time-out
-===============  =====================================================================
-
-======================================  ===========================================================
-timing, in TCLK cycles                   value
-======================================  ===========================================================
-window opens                             3 to 4 after TEST rises, with LCLK above about 2 MHz
-window length                            16 << WIN, at most 256
-DONE, PASS and COUNT                     3 after the window closes, with LCLK above about 2 MHz
-DONE after a missing ready flag          18 after TEST rises
-DONE after a missing done flag           16 after the window closes
-======================================  ===========================================================
-
-These are the edges that the logic bench of ``runs/full`` printed (``logic_cases.txt``), with TEST
-rising 0.2 us before a TCLK edge and the model VCO near 9.8 MHz, stopped from the start or in
-mid-window for the time-outs.
-
-With LCLK near 0.3 MHz the window opens later, after the VCO domain has left reset, so no edge
-is lost at the low end of the range. The counter closes timing at 50 MHz on LCLK.
-
-Count limits
-~~~~~~~~~~~~
-
-``python3 -m measure.count_limits VALUES --vctl V --win CODE`` turns the corner results of a
-whole sign-off run (signoff's ``values.csv``) into LO and HI for a window code and a control
-voltage from 1.2 to 2.4 V. Each corner and supply end gives a line through its frequencies at
-1.2 and 2.4 V. Between the ends the line is widened by twice that run's linearity figure,
-because the curve's distance from its chord is at most twice its distance from the best line.
-The largest distance of the 1.2 V mismatch seeds from their corner's median is added at every
-Vctl. The count then takes one edge either way for the window's synchronizer, and
-``--guard-pct`` adds a further margin. From ``runs/full``:
-
+- Above 2.4 V the transistors clamp the forced node near 2.6 V and f levels off, while the
+  model's line goes on rising. VREF takes Iv alone in the model, without the clamp reference's
+  0.8 to 1.2 uA.
+- Below Vctl = 1.35 V the model runs slow: 3.1 % at 1.2 V at slow, 3.0 V, and 1.8 to 4.4 % on
+  the floor below Vref (``runs/model-sweep``; design failures, "Model low at the bottom of its
+  range").
 =========  ===============  ================  ======================
-Vctl       WIN = 0 (16 us)  WIN = 4 (256 us)  good part (MHz)
-=========  ===============  ================  ======================
-1.2 V      2 to 11          55 to 159         0.221 to 0.616
-1.35 V     21 to 77         365 to 1206       1.43 to 4.71
-1.8 V      102 to 213       1651 to 3388      6.46 to 13.23
-2.4 V      216 to 375       3483 to 5976      13.61 to 23.34
+1.2 V      2 to 11          52 to 150         0.2109 to 0.5812
+1.35 V     21 to 74         357 to 1168       1.400 to 4.557
+1.8 V      99 to 207        1601 to 3287      6.261 to 12.83
+2.4 V      209 to 364       3371 to 5801      13.17 to 22.65
 =========  ===============  ================  ======================
 
 A tester sets VCTL and WIN, drives LO and HI with the tool's figures, raises TEST with TCLK
@@ -338,5 +299,10 @@ Known limits of the data
 - The bias, V-to-I, chain and level shifter are not drawn, and they carry estimated wire loads.
 - The counter's slack was computed with the flow's single RC extraction at both corners, because
   the platform has one extraction rule set.
-- The frequency spread from mismatch is measured at 1.2 V only, so the count-limit tool applies
-  the low end's offset spread at every Vctl and holds no gain mismatch.
+- The count-limit tool reads the three locked corners and their mismatch runs only, so its limits
+  do not yet cover the two crossings (a part at ff, -40 C, 3.0 V runs at 23.19 MHz at 2.4 V, above
+  the 22.65 MHz of the table), and it holds no gain screen.
+- About one run in 30 to 100 stops in the simulator at a Schmitt trip ("timestep too small"),
+  which voids the run rather than passing it. The sign-off's own corners and samples run through,
+  and 100 samples outside them at 1.2 V, tt, ran with no stop (``runs/seeds``), but one of the 30
+  samples of the gain record at ff, -40 C, 3.0 V stopped (``runs/gain-mismatch``).

@@ -545,3 +545,107 @@ from an NMOS follower. The numbers are the review's own.
      - Not mended yet. The plan maps the window to the tester's supply and temperature with the
        records' factors as guard band and makes no claim on process spread.
      - none yet
+
+Review of the settled benches
+-----------------------------
+
+The landed project after the bias change and the settled benches was run on clean clones: the
+whole CI once, cases held back from the sign-off on the extracted core, a newcomer's and a test
+engineer's try, and one reviewer reading netlists, benches and the rail's record and confirming
+each case by the shortest simulation. The numbers below are those of the review's own table,
+"Design review of the architecture", section "Review of the settled benches". Figures in the
+last two columns come from the extracted core (mirror, delay, tcap and schmitt extracted, the
+other cells from their schematics) and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 26 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 37
+     - moderate
+     - The lowest gain, 10.97 MHz/V, sat at ss, 105 C, 3.6 V (wcs), below the lowest recorded
+       11.12, at a crossing that no row held.
+     - Project rows hold gain, f(2.4 V) and linearity there, the mirror of the fast cold rows.
+       With the centred gain of finding 38 the crossing gives 10.64 MHz/V, f(2.4 V) 13.13 MHz and linearity 2.05 % (``runs/full``).
+     - gain_slow_hot, f_high_slow_hot, linearity_slow_hot
+   * - 38
+     - serious
+     - Mismatch moves the gain: at ff, -40 C, 3.0 V the worst of 14 seeds read about 19.98 MHz/V
+       on the nine-point line, and three sigma 20.3, so parts would leave the window.
+     - R grew from 134 to 139 um of rppd, which scales K by 0.964 and puts the two crossings'
+       nominal gains at 18.85 and 10.64 MHz/V (``runs/full``), each the same factor
+       inside its end of the window. ``runs/gain-mismatch`` holds the two-point slope over 30
+       seeds at each crossing: sigma 1.03 % at the fast crossing (29 of 30 samples, one stopped in the simulator) and 0.91 % at the slow one, so the nominal margins (6.1 and 6.0 % of the gain) are 5.9 and 6.6 of their sigma. Before, with R at 134 um, the fast crossing sat 2.9 % inside the window against a sigma of 1.61 %.
+     - gain rows at both crossings, ``runs/gain-mismatch``
+   * - 39
+     - moderate
+     - With Vctl = VDD = 3.6 V at fast the VREF pin sank 64.8 uA, IDD reached 349 uA, and f
+       jumped 4.4 to 4.6 MHz in one 0.15 V step as the pass device left saturation.
+     - The V-to-I stage clamps X near 2.6 V: cascodes on both OTA input branches take their
+       gate from VCL, twice VREF plus the body effect of an NMOS on VREF, and a small device
+       steers the input branch's current once X nears VCL. The current into VREF at Vctl = VDD
+       is 1.17 to 1.19 times its value at 2.4 V at every corner (was 1.32 to 1.71), at most
+       45.6 uA anywhere (ff, -40 C, 3.0 V), and f rises without a step from 2.4 V to VDD.
+     - vref_overload and vref_clamp_phase_margin at every corner, ``runs/curve``
+   * - 40
+     - moderate
+     - measure/model.py repeated vco_core's wiring and wire loads, the Schmitt bench copied the
+       chain's first inverter, and the mirror bench held its outputs on lines fitted by hand at
+       tt, so a new block would reach none of them.
+     - The levels are split at SUM (``control``, ``sources``, ``vco_core``, ``outputs``), the
+       model's steps instantiate them, and the mirror and Schmitt benches load their cell with
+       the project's own delay stage, chain and Ct. The flattened whole VCO is the same device
+       for device, and the fit the same to five digits.
+     - model rows, copy_ratio, hysteresis
+   * - 41
+     - moderate
+     - Seed 70021 at tt stopped with "timestep too small ... node vctl" at a Schmitt trip with the
+       1 ns step, and so did a fast, -40 C, 3.0 V seed of a two-point gain deck (seed 6 of our
+       own record, at 1.35 V, before the changes).
+     - The stop is a knife-edge of Newton's iteration at the trip, not the VCTL pin: ngspice
+       names VCTL as the first free node, VCTL moved by under 20 uV, and a 5 ppm change of the
+       pin's capacitor lets the same run through. It is not removed in mechanism. At 1.2 V the
+       decks now run under error control, and 100 seeds outside the specification's own at tt
+       gave no stop (1 of 100 with the old deck, ``runs/seeds``). The two-point gain record stopped once in 30 samples at the fast crossing before and after the changes, at 1.35 V with the 0.5 ns ceiling, so that rate is not changed.
+     - ``runs/seeds``, ``runs/gain-mismatch``
+   * - 42
+     - moderate
+     - The first edge after release is 2.98 us (fast, 3.0 V), 4.06 us (tt) and later than 4 us
+       (slow, 3.6 V) at Vctl = 1.2 V, while the locked row holds only 1.8 V.
+     - Recorded at 1.2, 1.35, 1.8 and 2.4 V at every corner and supply end in
+       ``runs/first-edge``, and given in the datasheet: 3.14 to 4.98 us at 1.2 V, 0.59 to 0.96 us at 1.35 V and at most 0.61 us from 1.8 V up.
+     - ``runs/first-edge``, datasheet
+   * - 43
+     - minor
+     - Docs disagreed with their runs (the cosim count at slow, the count-limit table, the README's
+       typical set), several figures named no run, and the curve plots predated the bias change.
+     - The README and the datasheet take their figures from ``runs/full`` and name every other
+       run, and ``make plots`` draws each plot again from its run.
+     - reading
+   * - 44
+     - minor
+     - The model stayed at 0.377 MHz at Vctl = 0.6 V (slow) where the transistors give 0.254,
+       and its parameter sets had to be typed from a table in %/V while the model takes 1/V.
+     - The model follows the kink with a fitted floor, each corner's set is a committed
+       ``.model`` card (``model/corners``) written by ``make model-corners``, and the tables print
+       the supply terms in 1/V. Below the kink the model still runs 1.8 to 4.4 % low
+       (design failures, "Model low at the bottom of its range").
+     - model tests, ``runs/model-sweep``
+   * - 45
+     - moderate
+     - CI took 116 CPU-minutes, too little room for the rail and the macro's extraction.
+     - Error control at 1.2 V, two releases instead of nine in the tuning bench, one fit per
+       corner in place of one per run of the model bench. @CI@
+     - ``.ci/run`` CPU-minutes, doc/bench_cost.rst
+   * - 46
+     - serious
+     - Only the P-side stack of the trigger on VS moves its hysteresis 1.4 %/V and loads VS with
+       the falling ramp alone, so the first rail carried load it did not need.
+     - Not built yet. The lighter rail is the next step of the plan and will be reviewed before
+       design work.
+     - none yet

@@ -395,9 +395,9 @@ offset rather than 2/3, because the offset is the line's value at Vref.
 Model low at the bottom of its range
 ------------------------------------
 
-With the kink in, the committed sets run 1.9 to 4.5 % slower than the transistors from 0 to
-1.1 V (``runs/model-sweep``, the records/model_below.toml run, extracted core), and 3.8 % slow at
-1.2 V at slow, 3.0 V. The model rows at 1.35, 1.8 and 2.4 V are met with 0.92 % at worst.
+With the kink in, the committed sets run 1.8 to 4.4 % slower than the transistors from 0 to
+1.1 V (``runs/model-sweep``, the records/model_below.toml run, extracted core), and 3.1 % slow at
+1.2 V at slow, 3.0 V. The model rows at 1.35, 1.8 and 2.4 V are met with 0.95 % at worst.
 
 *Cause, not confirmed by a run.* ct_dv and td are fitted from ring runs at 5 to 36 uA and
 extrapolated to the 0.4 to 0.7 uA of the low end, where the charge lost at each switch-on and
@@ -515,10 +515,37 @@ VCTL moved by under 20 uV before the stop. Stopped at the last good point and re
 the run stopped again, while a 5 ppm change of the 20 pF on VCTL or 0.1 % on the OUT load, or
 1 aF from every node to ground (cshunt), let the same run through. 1 aF on every node also
 stopped another sample of the same 30 that had run through without it, so no option tried
-removes the stop, it only moves it to other samples.
+removes the stop, it only moves it to other samples. A looser charge tolerance makes it more
+frequent: at chgtol = 1e-15 in place of 1e-16, 4 of the 90 samples at 2.4 V stopped, against
+none.
 
 *Fix, partial.* At 1.2 V the decks run under error control (trtol = 1, 20 ns ceiling), and the
 100 samples outside the specification's own at tt ran with no stop, against one stop with the
 old deck (``runs/seeds``). The sign-off's own samples and corners run through. The rate at 1.35 V
 and above is not changed, so a new sample or corner can still meet a stop, which then voids its
 row rather than passing it.
+
+Slow 1.2 V periods under a 20 ns ceiling
+----------------------------------------
+
+The first whole CI with the 1.2 V decks under error control (commit 66377a8) refused 3 of the 30
+slow samples of mismatch_low, whose periods spread by 1.09 to 1.23 %.
+
+*Cause.* At trtol = 1 a 20 ns ceiling let whole periods come out 1.2 % short at the slow corner
+(2720.5 against 2754.5 ns in slow sample 10). The settled-period check caught these runs only
+because short and right periods were mixed in them.
+
+*Fix.* A 10 ns ceiling at trtol = 1, which kept six samples at every corner within 0.02 % of the
+1 ns deck, and let all 30 slow samples pass.
+
+Shorter wait at 2.4 V
+---------------------
+
+A 0.1 us wait after the first edge in mismatch_high, in place of 0.15 us, had moved nothing on
+two samples a corner, but on the clamped V-to-I stage 26 of its 90 samples were refused by the
+settled-period check, most of them at the fast corner.
+
+*Cause.* Not traced. The earlier comparison ran two samples a corner on the circuit before the
+clamp, which did not show it.
+
+*Fix.* The wait stays at 0.15 us.

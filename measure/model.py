@@ -36,7 +36,6 @@ MAX_STEP = 1e-9  # s, in every transient
 CT_DV_PER_VOLT = 0.33e-12  # C/V, a tenth or more above the fitted ct_dv / VDD, only to size the ring runs
 TD_GUESS = 5e-9  # s
 WAKE = 1e-6  # s, the whole VCO's first edge after release (0.92 us at most) and its settling
-STEP_WAIT = 0.5e-6  # s, after each step of Vctl in the whole-VCO run; 0.15 us left fast at 3.0 V 0.4 % off at 1.8 V
 LINES = ("gain", "offset", "floor_share", "ct_dv", "td")  # each with a supply term NAME_vdd
 FITTED = ("gain", "gain_vdd", "offset", "offset_vdd", "floor_share", "floor_share_vdd", "ct_dv", "ct_dv_vdd", "td", "td_vdd",
           "first_ramp", "rvtoi")
@@ -468,36 +467,13 @@ def model_step(directory, place, card, parameters, controls):
 
 # THE TRANSISTORS
 
-def stepped_ends(parameters, controls, vdd):
-    """End of each point in one whole-VCO run: a release at the first, then a step to each next."""
-    ends = [vco_run(parameters, controls[0], vdd)]
-    for control in controls[1:]:
-        period = expected_period(parameters, control, vdd)
-        ends.append(ends[-1] + STEP_WAIT + (PERIODS + 2) * period)
-    return ends
-
-
-def stepped_runs(controls, ends, prefix):
-    """Control lines of one transient that pauses at each point's end, writes it and steps Vctl."""
-    lines = [f"alter vctl_src dc = {controls[0]:.3f}", f"stop when time > {number(ends[0])}", transient(ends[-1]),
-             f"wrdata {prefix}_{controls[0]:.3f}.txt v(OUT) v(VDD) v(PD)"]
-    for index, control in enumerate(controls[1:], start=1):
-        lines += ["delete all", f"alter vctl_src dc = {control:.3f}"]
-        if index < len(controls) - 1:
-            lines.append(f"stop when time > {number(ends[index])}")
-        lines += ["resume", f"wrdata {prefix}_{control:.3f}.txt v(OUT) v(VDD) v(PD)"]
-    return "\n".join(lines)
-
-
 def vco_deck(place, parameters, controls):
-    """The whole VCO released once at the first point and stepped through the others. Each record
-    holds the run up to its point's end, so its last periods are that point's."""
-    ends = stepped_ends(parameters, controls, place["vdd"])
+    runs = [vco_run(parameters, control, place["vdd"]) for control in controls]
     return head("whole VCO at the agreement points, as the tune bench drives it", place) + levels() + f"""\
 {fixture(controls[0])}
 .control
 save v(OUT) v(VDD) v(PD)
-{stepped_runs(controls, ends, "vco")}
+{point_runs(controls, runs, "vco")}
 .endc
 .end
 """
@@ -656,9 +632,9 @@ def agree_bench(directory, controls):
     for control, model, vco in zip(controls, f_model, f_vco):
         lines.append(f"# vctl {control:.2f} V  VDD {place['vdd']:.1f} V  model {model / MEGA:.5g} MHz  transistors {vco / MEGA:.5g} MHz  "
                      f"error {100 * (model - vco) / vco:+.3f} %")
-    # The whole VCO is released only at the first point and stepped to the others.
-    lines.append(f"# vctl {controls[0]:.2f} V  first OUT edge after release  model {first_model[0] * MEGA:.3g} us  "
-                 f"transistors {first_vco[0] * MEGA:.3g} us")
+    for control, model, vco in zip(controls, first_model, first_vco):
+        lines.append(f"# vctl {control:.2f} V  first OUT edge after release  model {model * MEGA:.3g} us  "
+                     f"transistors {vco * MEGA:.3g} us")
     lines += cpu_lines()
     for control, model, vco in zip(controls, f_model, f_vco):
         lines.append(f"f_model_{label(control)}_mhz = {model / MEGA:.6g}")

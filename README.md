@@ -52,15 +52,17 @@ of kind analog (zero DRC errors on the kit's KLayout deck, an LVS match, and one
 block alone, judged on its extracted netlist), and `signoff/chevco.toml` simulates every row on
 their extracted netlists.
 
-| cell | contents | size (um) | own row | worst, extracted |
+| cell | contents | size (um) | own row | worst, extracted (`runs/full`) |
 |---|---|---|---|---|
-| mirror | NMOS array N S K N N K S N and PMOS array C P C C P C, one dummy at each row end | 35.0 x 45.7 | copy ratio at 18 uA, 30 seeds a corner, at most 5 % | 2.69 % (slow) |
-| delay | two steering pairs with their dump diodes, FBB inverter, tc reset | 21.1 x 11.3 | share of the triangle lost at a ramp start, at most 10 % | 2.53 % (tt) |
+| mirror | NMOS array N S K N N K S N and PMOS array C P C C P C, one dummy at each row end | 35.0 x 45.7 | copy ratio at 18 uA, outputs loaded by the delay stage's switches, 30 seeds a corner, at most 5 % | 2.54 % (slow) |
+| delay | two steering pairs with their dump diodes, FBB inverter, tc reset | 21.1 x 11.3 | share of the triangle lost at a ramp start, at most 10 % | 2.53 % (slow) |
 | tcap | one cap_cmim 17 x 17 um, bottom plate on VSS | 18.2 x 18.2 | capacitance on TC against the schematic's, at most 2 % | 0.91 % (fast) |
-| schmitt | six-transistor Schmitt trigger, halves mirrored about the output | 5.6 x 7.4 | hysteresis 0.48 to 0.56 of VDD | 0.489 (fast, 3.0 V) |
+| schmitt | six-transistor Schmitt trigger, halves mirrored about the output | 5.6 x 7.4 | hysteresis 0.48 to 0.56 of VDD, loaded by the chain, with Ct on its input | 0.489 (fast, 3.0 V) |
 
-The extracted capacitance on tc is 439.8 fF at tt (483.0 fF slow, 396.6 fF fast), 0.8 % above the
-schematic's cap_cmim. A planted layout fault (a via left out in the Schmitt trigger's script) is
+The sizes are the outlines of the layout scripts, whose areas the cells' own sign-off runs in
+`runs/full` report (1599.5, 238.2, 331.2 and 41.5 um2). The extracted capacitance on tc is
+439.8 fF at tt (483.0 fF slow, 396.6 fF fast), 0.8 % above the schematic's cap_cmim (the tcap
+bench of `runs/full`). A planted layout fault (a via left out in the Schmitt trigger's script) is
 caught by LVS. `layout/kit_rules.py` measures two of the kit's rules on every drawn GDS by itself:
 every N+ area outside a well within 20 um of a substrate tie (LU.b), and the spacing beside wide
 lines on Metal1 to Metal5 and TopMetal2. The kit's KLayout deck, run on the script's failing test
@@ -129,12 +131,13 @@ cell. Every supply term is in 1/V, as the model takes it:
 
 | corner | gain (uA/V) | gain_vdd | offset (uA) | offset_vdd | floor_share | floor_share_vdd | ct_dv (pC) | ct_dv_vdd | td (ns) | td_vdd | first_ramp | rvtoi (kOhm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 29.31 | 0.0066 | 0.682 | 0.0214 | 0.6362 | 0.0027 | 0.862 | 0.320 | 3.95 | -0.224 | 2.48 | 34.5 |
-| slow | 26.92 | 0.0074 | 0.678 | 0.0208 | 0.6423 | 0.0039 | 0.979 | 0.305 | 4.39 | -0.205 | 2.42 | 37.6 |
-| fast | 32.03 | 0.0057 | 0.693 | 0.0241 | 0.6275 | 0.0015 | 0.762 | 0.319 | 3.72 | -0.169 | 2.39 | 31.6 |
+| tt | 28.33 | 0.0065 | 0.654 | 0.0228 | 0.6639 | 0.0013 | 0.862 | 0.321 | 3.99 | -0.228 | 2.47 | 35.8 |
+| slow | 26.01 | 0.0073 | 0.654 | 0.0234 | 0.6653 | 0.0014 | 0.978 | 0.306 | 4.44 | -0.205 | 2.42 | 39.0 |
+| fast | 30.98 | 0.0056 | 0.657 | 0.0237 | 0.6615 | 0.0019 | 0.761 | 0.319 | 3.76 | -0.171 | 2.38 | 32.7 |
 
-The floor is 2 I0 in the transistors, but the fitted offset is the line's value at Vref, so the
-share lands at 0.63 to 0.64 instead of 2/3. The kink then falls at 1.191 to 1.192 V.
+These sets were written by `make model-corners` on commit ddf7278, with the V-to-I clamp and R at
+139 um, from the fit bench on the extracted core. The floor is 2 I0 in the transistors, but the
+fitted offset is the line's value at Vref, so the share lands at 0.66 instead of 2/3.
 
 ### Using the model in a testbench
 
@@ -196,12 +199,9 @@ row model_agreement at both supply ends.
 Each frequency is taken over the last three periods of its run, and the period before them must
 agree with their mean to 0.1 %, so a run cut short fails instead of reading a settling VCO. A
 ring run lasts 0.2 us before release and six periods of a guess that takes ct_dv as 0.33 pC per
-volt of VDD, a tenth or more above every fit. The whole VCO is released once, at 1.35 V, and
-runs 1 us for the first edge (at most 0.92 us, slow corner at 1.35 V and 3.6 V) and the control
-loop's settling, then five periods of the model. It is then stepped to 1.8 V and to 2.4 V, each
-time for a 0.5 us wait and five more periods. With a 0.15 us wait the fast corner at 3.0 V read
-1.8 V 0.4 % off its settled value, and with 0.5 us every point of every corner and supply end
-lies within 0.02 % of a run released at that point. Every transient keeps a 1 ns maximum step. In the typical
+volt of VDD, a tenth or more above every fit. A whole-VCO run lasts 1 us after release, for the
+first edge (at most 0.92 us, slow corner at 1.35 V and 3.6 V) and the control loop's settling,
+and then five periods of the model. Every transient keeps a 1 ns maximum step. In the typical
 corner at 3.0 V, steps from 0.5 to 4 ns moved no ring or whole-VCO frequency by more than 0.06 %,
 and steps up to 8 ns made the runs hardly shorter, because the edges rather than the ramps set the
 number of steps. A failed simulation, a record without the edges it needs, or a missing or
@@ -214,7 +214,7 @@ the held copies, that effect lands in ct_dv and td. The held copies run apart fr
 because in its transient they took 60 % of the time and gave the same current to 1e-5.
 
 Measured CPU time of the ngspice runs (`signoff sim signoff/chevco.toml fit model --corner
-tt,slow,fast`):
+tt,slow,fast`, before the V-to-I clamp):
 
 | step | CPU per run (s) |
 |---|---|
@@ -229,27 +229,28 @@ run at tt (ring 41.9 s, whole VCO 44.7 s), and a sign-off ran it 9 times plus 3 
 planted fault, about 17.6 CPU-minutes. Now a sign-off runs the fit bench 3 times (41 to 43 s),
 the model bench 6 times (38 to 46 s) and the fault's fit 3 times, about 8.4 CPU-minutes.
 
-The committed sets against the transistors, from the model bench of the run above on the
-extracted core (mirror, delay, tcap and schmitt extracted, the other cells from their schematics):
+The committed sets against the transistors, from the model bench of `runs/full` on the extracted
+core (mirror, delay, tcap and schmitt extracted, the other cells from their schematics), with the
+model's own slope from the fit bench of the same run:
 
 | corner | VDD (V) | error at 1.35 / 1.8 / 2.4 V | error_pct | model gain at the corner's supply (MHz/V) |
 |---|---|---|---|---|
-| tt | 3.0 | -0.61 / +0.83 / -0.33 % | 0.82 | 14.23 (3.3 V) |
-| tt | 3.6 | -0.60 / +0.55 / -0.04 % | 0.60 | |
-| slow | 3.0 | -0.66 / +0.92 / -0.39 % | 0.92 | 12.55 |
-| slow | 3.6 | -0.61 / +0.56 / -0.05 % | 0.61 | |
-| fast | 3.0 | -0.60 / +0.87 / -0.40 % | 0.86 | |
-| fast | 3.6 | -0.61 / +0.59 / -0.08 % | 0.61 | 16.07 |
+| tt | 3.0 | -0.66 / +0.86 / -0.25 % | 0.86 | 13.82 (3.3 V) |
+| tt | 3.6 | -0.68 / +0.58 / +0.04 % | 0.68 |  |
+| slow | 3.0 | -0.71 / +0.95 / -0.28 % | 0.95 | 12.18 |
+| slow | 3.6 | -0.67 / +0.58 / +0.01 % | 0.67 |  |
+| fast | 3.0 | -0.66 / +0.89 / -0.28 % | 0.89 |  |
+| fast | 3.6 | -0.71 / +0.63 / +0.06 % | 0.71 | 15.61 |
 
 Below Vref the model follows the kink, but runs low. `make model-sweep` held each committed set
-to the whole VCO at 0, 0.6 and 1.1 V (`runs/model-sweep`): the model is 1.9 to 4.5 % below the
-transistors, and misses 3 % at tt (3.06 %) and slow (4.49 %) at 3.0 V. At the slow corner and
-3.0 V the transistors give 0.2539 MHz at all three points and the slow set 0.2425 MHz, where the
-set without the kink gave 0.377 MHz at 0.6 V. The ratio of the floor to f at 1.2 V is 0.642 in
-the model and 0.648 in the transistors, so most of the error is the one the model already has at
-the low end above the kink: at 1.2 V it gives 0.3775 MHz against the tune bench's 0.3922 MHz
-(slow, 3.0 V, `runs/full`), 3.8 % low. ct_dv and td are fitted from ring currents of 5 to 36 uA,
-so they are carried out to the 0.4 to 0.7 uA of the low end, which no ring point covers.
+to the whole VCO at 0, 0.6 and 1.1 V (`runs/model-sweep`, made on the clamped V-to-I stage with
+R at 139 um): the model is 1.8 to 4.4 % below the transistors, and misses 3 % at slow, 3.0 V
+(4.41 %). There the transistors give 0.2539 MHz at all three points and the slow set 0.2427 MHz,
+where the set without the kink gave 0.377 MHz at 0.6 V. Most of the error is the one the model
+already has at the low end above the kink: at 1.2 V the slow set gives 0.365 MHz against the tune
+bench's 0.3768 MHz (slow, 3.0 V, `runs/full`), 3.1 % low. ct_dv and td are fitted from ring
+currents of 5 to 36 uA, so they are carried out to the 0.4 to 0.7 uA of the low end, which no
+ring point covers.
 
 `make model-sweep` (outside CI) runs `records/model_below.toml`, which holds each committed set to
 the whole VCO at 0, 0.6 and 1.1 V at each corner and supply end, and then sweeps the model alone
@@ -257,12 +258,15 @@ from 0 to 2.4 V (50 mV steps below 1.2 V, 10 mV above), one ngspice run per corn
 against Vctl, the model's line from 1.2 V up and the comparison below Vref in `runs/model-sweep`.
 
 The model leaves out these effects:
-- The whole VCO's first edge after release is later than the model's (0.46 against 0.06 us at
-  2.4 V, tt at 3.0 V), because the OTA, the bias and the control node wake with it. first_ramp
-  only holds the ring step's own start.
+- The whole VCO's first edge after release is later than the model's (0.76 against 0.40 us at
+  1.35 V, tt at 3.0 V, the model bench of `runs/full`), because the OTA, the bias and the control
+  node wake with it. first_ramp only holds the ring step's own start.
 - The duty cycle is exactly 50 % and the supply current is not modelled.
-- Below the kink VREF sources (offset - floor) / (gain rvtoi), 0.245 uA at tt, against the bias's
-  I0 of 0.208 uA in the transistors.
+- Above 2.4 V the transistors clamp X near 2.6 V, so f levels off at 18.1 to 22.4 MHz at VDD
+  (`runs/curve`), while the model's line goes on rising.
+- VREF takes Iv alone. The transistors also sink the clamp reference's 0.8 to 1.2 uA at every
+  Vctl, and below the kink the model's VREF sources (offset - floor) / (gain rvtoi), about
+  0.22 uA at tt, where the transistors sink 1.0 uA (`runs/curve`).
 - offset holds for the 10 uA reference, and each corner needs its own fit.
 - The supply lines are straight and fitted at the ends of the range.
 
@@ -303,35 +307,39 @@ loads. Signoff writes "schematic" in its netlist column because four blocks are 
 
 | figure | limit | worst, extracted core (`runs/full`) |
 |---|---|---|
-| f at 1.2 V, every corner and supply end | at most 0.8 MHz | 0.511 MHz (fast, 3.0 V) |
-| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.615 MHz |
-| f at 2.4 V | at least 12 MHz | 13.71 MHz (slow, 3.6 V) |
-| gain | 10 to 20 MHz/V | 11.12 (slow, 3.6 V) to 18.82 (fast, 3.0 V) |
-| gain at ff, -40 C, 3.0 V | 10 to 20 MHz/V | 19.43 MHz/V (f at 2.4 V 23.91 MHz, linearity 2.19 %) |
-| linearity | at most 4 % of span | 2.77 % (fast, 3.0 V) |
-| duty, with 30 seeds a corner | 40 to 60 % | 47.1 to 53.4 % |
-| first edge after PD release | at most 1 us | 0.586 us (slow) |
-| supply current at 10 MHz, tt | at most 140 uA | 116.3 uA |
-| V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 70.6 deg (fast) |
-| model against transistors, both supply ends | at most 3 % | 0.92 % (slow, 3.0 V) |
-| counter against OUT edges, cosim | at most 1 count | 1 (slow), 0 at tt and fast |
+| f at 1.2 V, every corner and supply end | at most 0.8 MHz | 0.481 MHz (fast, 3.0 V) |
+| f at 1.2 V, 30 seeds, fast at 3.0 V | at most 0.8 MHz | 0.557 MHz |
+| f at 2.4 V | at least 12 MHz | 13.13 MHz (ss, 105 C, 3.6 V) |
+| gain, every corner and supply end | 10 to 20 MHz/V | 10.77 (slow, 3.6 V) to 18.28 (fast, 3.0 V) |
+| gain at the two crossings | 10 to 20 MHz/V | 10.64 (ss, 105 C, 3.6 V) and 18.85 (ff, -40 C, 3.0 V) |
+| linearity | at most 4 % of span | 2.76 % (fast, 3.0 V) |
+| duty, with 30 seeds a corner | 40 to 60 % | 48.8 to 53.3 % |
+| first edge after PD release, 1.8 V | at most 1 us | 0.590 us (slow) |
+| supply current at 10 MHz, tt | at most 140 uA | 119.3 uA |
+| V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 66.5 deg (fast) |
+| current into VREF at Vctl = VDD against 2.4 V | at most 1.25 | 1.188 (slow) |
+| clamp loop phase margin, Vctl = 2.7 V and VDD | at least 55 deg | 68.1 deg (fast) |
+| model against transistors, both supply ends | at most 3 % | 0.95 % (slow, 3.0 V) |
+| counter against OUT edges, cosim | at most 1 count | 0 at every corner |
 | counter slack, slow and fast | at least 0 ns | 0.373 and 0.129 ns (hold) |
 | supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.1 %/V (tt) |
 
 ![Tuning lines](doc/tuning.png)
 
 The crossings of process, supply, temperature and passives are recorded in `runs/crossings`, and
-the earlier run with the drawn core alone in `runs/drawn-core`. The Schmitt trigger on a rail
-regulated from VREF, which removes the supply pushing, was built and met its figures, but it is
-not in the product yet because it would take CI over its CPU budget (design failures, "Schmitt
-trigger on a regulated rail kept out of the product"). A second version that settles in 1.55 us
-instead of 3.5 us still makes each simulated microsecond 54 % dearer, and a whole CI with it
-would take about 190 CPU-minutes, an estimate from single-bench runs, and a leaner rail of 18
-transistors cut the tuning bench by only 3 % (design failures, "Schmitt rail started fast, still
-too dear to simulate"). Every row that is not met, and
+the earlier runs in `runs/drawn-core` (the drawn core alone) and `runs/first-cut`. The gain is
+centred between the two crossings where it is highest and lowest: each sits 6 % inside its end
+of the window, against a sigma of 1.0 % over 30 seeds (`runs/gain-mismatch`). The first edge
+against Vctl is in `runs/first-edge`, the curve from 0 V to VDD in `runs/curve`, and 100 samples
+outside the specification's own at 1.2 V in `runs/seeds`.
+
+The Schmitt trigger on a rail regulated from VREF, which removes the supply pushing, was built
+twice and met its figures, but it is not in the product yet because each simulated microsecond
+cost 54 % more (design failures, "Schmitt trigger on a regulated rail kept out of the product"
+and "Schmitt rail started fast, still too dear to simulate"). Every row that is not met, and
 every part of the specification that is not built, would be listed in `signoff/pending`, which CI
 prints, and the list is empty. The design failures met so far are noted in `doc/failures.rst`,
-and the reviews of the plan and of the first circuit in `doc/design_review.rst`.
+and the reviews of the plan and of the circuits in `doc/design_review.rst`.
 
 ## Commands
 
