@@ -193,7 +193,7 @@ record: venv
 	cp $(SPEC)/table.md $(SPEC)/values.csv runs/$(RUN)/
 	python3 -m measure.points $(SPEC)/tune > runs/$(RUN)/tune_points.csv
 	python3 -m measure.points --key t $(SPEC)/wake > runs/$(RUN)/wake_points.csv
-	for bench in fit model cosim logic reset flow; do \
+	for bench in fit model vref cosim logic reset flow; do \
 	  python3 -m measure.points --figures $(SPEC)/$$bench > runs/$(RUN)/$$bench.csv || exit 1; done
 	cp $(SPEC)/logic/tt/command.log runs/$(RUN)/logic_cases.txt
 	for cell in mirror delay tcap schmitt; do \

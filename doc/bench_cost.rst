@@ -4,9 +4,10 @@ Bench cost
 Every oscillator deck starts from its operating point with PD high, releases PD at a set time
 (50 ns in, 0.2 us for cosim), and runs only as long as its figure needs, with the largest time
 step that moves no figure by more than 0.2 % against the deck it replaces on the same circuit.
-Two changes since commit 1be3247 cut the benches of a whole sign-off run of chevco from about
-91 to 66 CPU-minutes and bring ``.ci/run`` from 116 to 123 CPU-minutes down to
-about 98 to 105, an estimate from single-bench runs:
+The changes since commit 1be3247 bring ``.ci/run`` on a clean clone from 116 to 123 CPU-minutes
+down to 96.9 (``runs/full``, commit e18aa65), with the V-to-I clamp, the two crossings' tuning
+rows and the fit bench added. The two main ones cut the benches of a whole sign-off run of chevco
+from about 91 to 66 CPU-minutes, an estimate from single-bench runs:
 
 * At Vctl = 1.2 V error control sets the step, at trtol = 1 under a 10 ns ceiling, in place of a
   fixed 1 ns ceiling at the default trtol of 7.
@@ -243,8 +244,8 @@ benches and the drawn cells' own configurations were not changed and not timed h
 These runs were made under a heavier load than the earlier round's: the old mismatch_low deck took
 21.5 CPU-s a run here against 15.9 there. Scaled by that ratio, the saving is about 18 CPU-minutes
 of a whole CI run, which brings ``.ci/run`` from the 116 to 123 CPU-minutes measured on a clean
-clone to about 98 to 105. This is an estimate from single-bench runs, not a measured CI run, and
-it does not yet meet the 100 CPU-minutes set for the whole CI with room to spare.
+clone to about 98 to 105. This was an estimate from single-bench runs; the measured CI runs are
+given under "The 1.2 V ceiling after a whole run" below.
 
 What was tried and left out:
 
@@ -313,7 +314,14 @@ Three more were tried and left out:
   frequencies within 0.02 % (with a 0.5 us wait after each step; 0.15 us left fast at 3.0 V 0.4 %
   off), but no less CPU time, because the edges and not the wake set its cost.
 
-@CIRESULT@
+The clean-clone ``.ci/run`` of commit e18aa65 (``runs/full``) then printed 96.9 CPU-minutes and
+980 s on 8 cores, with every configuration at SIGNOFF PASS. The one of commit a310257, with
+cosim still at 0.5 ns and the README's first command still running four tuning runs, printed
+104.3 CPU-minutes. Summed over the runs of each bench (from the start and end of each run's log,
+eight runs at a time), the chevco benches of that run took about 97 run-minutes: mismatch_low 29,
+mismatch_high 19, cosim 17, tune 11, wake 5, model 5, logic 3, fit 2.5, push 2.4, flow 2.2 and
+the rest under 1 each. The same decks ran about 10 % faster in the first CI run of 66377a8 than
+in that of a310257, so a CI figure here carries about that spread.
 
 Earlier round
 -------------

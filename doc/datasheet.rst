@@ -46,7 +46,7 @@ Operating conditions
 
 - VDD 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, junction temperature -40 to 105 C.
 - VREF at 1.2 V from a source that can sink the V-to-I current. It is 31.7 to 37.9 uA at
-  Vctl = 2.4 V. Above the tuning range the V-to-I stage clamps its forced node near 2.6 V, so
+  Vctl = 2.4 V (vref bench of ``runs/full``, ``vref.csv``). Above the tuning range the V-to-I stage clamps its forced node near 2.6 V, so
   with Vctl at VDD the pin sinks 1.17 to 1.19 times its current at 2.4 V (row vref_overload),
   and at most 45.6 uA anywhere from Vctl = 0 V to VDD (ff, -40 C, 3.0 V, schematic V-to-I with
   the extracted core, ``signoff sim signoff/chevco.toml vref`` on commit a39f178). Below
@@ -78,17 +78,17 @@ f at 1.2 V, 30 seeds a corner               at most 0.8 MHz       0.462 MHz     
 f at 1.2 V, 30 seeds, fast at 3.0 V         at most 0.8 MHz       0.557 MHz            fast 3.0 V, seed 15          extracted core
 duty at 1.2 V, 30 seeds a corner            40 to 60 %            48.8 to 53.3 %       slow seed 1, fast seed 18    extracted core
 duty at 1.2 V, 30 seeds, fast at 3.0 V      40 to 60 %            49.9 to 53.0 %       fast 3.0 V                   extracted core
-duty at 2.4 V, 30 seeds a corner            40 to 60 %            @DUTYHIGH@           @DUTYHIGHWHERE@              extracted core
+duty at 2.4 V, 30 seeds a corner            40 to 60 %            50.0 to 51.2 %       slow seed 1, fast seed 8     extracted core
 first edge after PD release, 1.8 V          at most 1 us          0.590 us             slow                         extracted core
 frequency error 5 us after release          at most 2 %           0.007 %              slow                         extracted core
 supply current at 10 MHz, 3.3 V, 27 C       at most 140 uA        119.3 uA             tt                           extracted core
 V-to-I loop phase margin, 1.2 to 2.4 V      at least 55 deg       66.5 deg             fast                         extracted core
 VREF current at Vctl = VDD over 2.4 V       at most 1.25          1.188                slow                         extracted core
 clamp loop phase margin                     at least 55 deg       68.1 deg             fast                         extracted core
-model against transistors, 3.0 and 3.6 V    at most 3 %           0.95 %               slow, 3.0 V                  model against extracted core
+model against transistors, 3.0 and 3.6 V    at most 3 %           0.96 %               slow, 3.0 V                  model against extracted core
 model gain, 1.35 to 2.4 V                   10 to 20 MHz/V        12.18 to 15.61       slow, fast                   model
 committed model set against the fit         at most 1 %           1.2e-8 %             tt                           model
-counter against OUT edges, 16 cycles        at most 1 count       @COSIMERR@           @COSIMWHERE@                 extracted core and RTL
+counter against OUT edges, 16 cycles        at most 1 count       0 counts             every corner                 extracted core and RTL
 logic bench failures                        0                     0                                                 model and RTL
 outputs unknown after reset                 0                     0                                                 RTL (Icarus)
 window count against 80, Icarus             at most 1 count       0                                                 RTL (Icarus)
@@ -221,7 +221,7 @@ is the model bench of ``runs/full`` (``model.csv``):
 corner  gain (uA/V)  gain_vdd   offset (uA)  offset_vdd  floor   ct_dv (pC)  ct_dv_vdd   td (ns)       td_vdd     error_pct
 ======  ===========  =========  ===========  ==========  ======  ==========  ==========  ============  =========  =========
 tt      28.33        0.0065     0.654        0.0228      0.664   0.862       0.321       3.99          -0.228     0.86 %, 0.68 %
-slow    26.01        0.0073     0.654        0.0234      0.665   0.978       0.306       4.44          -0.205     0.95 %, 0.67 %
+slow    26.01        0.0073     0.654        0.0234      0.665   0.978       0.306       4.44          -0.205     0.96 %, 0.67 %
 fast    30.98        0.0056     0.657        0.0237      0.662   0.761       0.319       3.76          -0.171     0.89 %, 0.71 %
 ======  ===========  =========  ===========  ==========  ======  ==========  ==========  ============  =========  =========
 
@@ -260,14 +260,14 @@ shifter and the counter in d_cosim at each corner, with a 1 MHz TCLK through 1 k
 ======  =====  ============================  ===========  ==============
 corner  COUNT  OUT edges inside the window   count_error  DONE after 0 s
 ======  =====  ============================  ===========  ==============
-tt      155    155                           0            22.70 us
-slow    137    137                           0            22.70 us
-fast    175    175                           0            22.70 us
+tt      150    150                           0            22.70 us
+slow    133    133                           0            22.70 us
+fast    170    170                           0            22.70 us
 ======  =====  ============================  ===========  ==============
 
 PASS was high at every corner with LO = 0 and HI = 16383. The logic bench ran 16 cases around
 the Verilog-A model with no failure (``logic_cases.txt``), and the Icarus reset test found no output
-bit unknown after the first reset. The stock OpenROAD flow (ORFS, ihp-sg13g2) placed and routed
+bit unknown after the first reset and counted 80 edges of a 5 MHz clock in a 16-cycle window. The stock OpenROAD flow (ORFS, ihp-sg13g2) placed and routed
 the counter in 458 cells (6595 um2 of cells) on a 133.9 x 133.9 um die with no routing, DRC,
 antenna, slew, capacitance or fanout violation. Timed one library at a time with a 5 % derate,
 the worst setup slack was 17.29 ns at slow and 18.84 ns at fast on the 20 ns LCLK period, and

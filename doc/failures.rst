@@ -397,7 +397,7 @@ Model low at the bottom of its range
 
 With the kink in, the committed sets run 1.8 to 4.4 % slower than the transistors from 0 to
 1.1 V (``runs/model-sweep``, the records/model_below.toml run, extracted core), and 3.1 % slow at
-1.2 V at slow, 3.0 V. The model rows at 1.35, 1.8 and 2.4 V are met with 0.95 % at worst.
+1.2 V at slow, 3.0 V. The model rows at 1.35, 1.8 and 2.4 V are met with 0.96 % at worst.
 
 *Cause, not confirmed by a run.* ct_dv and td are fitted from ring runs at 5 to 36 uA and
 extrapolated to the 0.4 to 0.7 uA of the low end, where the charge lost at each switch-on and

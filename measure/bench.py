@@ -80,6 +80,16 @@ def sweep(directory, prefix):
     return points
 
 
+def expected_sweep(directory, prefix, wanted, what):
+    """sweep() of DIR/prefix_<value>.txt that must hold exactly the control voltages wanted."""
+    points = sweep(directory, prefix)
+    controls = [value for value, _ in points]
+    if len(controls) != len(wanted) or not np.allclose(controls, wanted, rtol=0, atol=SAME_VOLTAGE):
+        found = ", ".join(f"{value:g}" for value in controls)
+        raise MeasureError(f"{prefix} needs Vctl = {what}, found {found}")
+    return points
+
+
 def match(points, wanted):
     for value, path in points:
         if abs(value - wanted) < SAME_VOLTAGE:
@@ -118,11 +128,8 @@ def bench_osc(args):
 
 
 def bench_tune(args):
-    points = sweep(args.dir, "tune")
+    points = expected_sweep(args.dir, "tune", TUNE_CONTROLS, "1.2 to 2.4 V in 0.15 V steps")
     controls = [value for value, _ in points]
-    if len(controls) != len(TUNE_CONTROLS) or not np.allclose(controls, TUNE_CONTROLS, rtol=0, atol=SAME_VOLTAGE):
-        found = ", ".join(f"{value:g}" for value in controls)
-        raise MeasureError(f"tune needs Vctl = 1.2 to 2.4 V in 0.15 V steps, found {found}")
 
     results = [oscillation_file(path) for _, path in points]
 
@@ -323,11 +330,8 @@ def bench_cosim(args):
 
 
 def bench_slope(args):
-    points = sweep(args.dir, "slope")
+    points = expected_sweep(args.dir, "slope", SLOPE_CONTROLS, "1.35 and 2.4 V")
     controls = [value for value, _ in points]
-    if len(controls) != 2 or not np.allclose(controls, SLOPE_CONTROLS, rtol=0, atol=SAME_VOLTAGE):
-        found = ", ".join(f"{value:g}" for value in controls)
-        raise MeasureError(f"slope needs Vctl = 1.35 and 2.4 V, found {found}")
 
     results = [oscillation_file(path) for _, path in points]
     low, high = (result.frequency / MEGA for result in results)
@@ -341,11 +345,7 @@ def bench_slope(args):
 
 
 def bench_first_edge(args):
-    points = sweep(args.dir, "edge")
-    controls = [value for value, _ in points]
-    if len(controls) != len(EDGE_CONTROLS) or not np.allclose(controls, EDGE_CONTROLS, rtol=0, atol=SAME_VOLTAGE):
-        found = ", ".join(f"{value:g}" for value in controls)
-        raise MeasureError(f"first_edge needs Vctl = 1.2, 1.35, 1.8 and 2.4 V, found {found}")
+    points = expected_sweep(args.dir, "edge", EDGE_CONTROLS, "1.2, 1.35, 1.8 and 2.4 V")
 
     edges = []
     for control, path in points:

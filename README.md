@@ -237,7 +237,7 @@ model's own slope from the fit bench of the same run:
 |---|---|---|---|---|
 | tt | 3.0 | -0.66 / +0.86 / -0.25 % | 0.86 | 13.82 (3.3 V) |
 | tt | 3.6 | -0.68 / +0.58 / +0.04 % | 0.68 |  |
-| slow | 3.0 | -0.71 / +0.95 / -0.28 % | 0.95 | 12.18 |
+| slow | 3.0 | -0.71 / +0.96 / -0.28 % | 0.96 | 12.18 |
 | slow | 3.6 | -0.67 / +0.58 / +0.01 % | 0.67 |  |
 | fast | 3.0 | -0.66 / +0.89 / -0.28 % | 0.89 |  |
 | fast | 3.6 | -0.71 / +0.63 / +0.06 % | 0.71 | 15.61 |
@@ -292,7 +292,8 @@ takes three input vectors of at most 14 bits. `make cosim` builds it and checks 
 in the generated inputs.h. The flow extracts its parasitics with the platform's single RC rule
 set, so both corners' slack uses the same wire parasitics. The fitted model's own slope is held
 to the gain window by the project row model_gain, which catches a planted slip in R
-(`tests/faults/short_vtoi_resistor.patch`). `python3 -m measure.count_limits` turns a sign-off
+(`tests/faults/short_vtoi_resistor.patch`), and the reset bench's window count catches a window
+one tester cycle too long (`tests/faults/window_off_by_one.patch`). `python3 -m measure.count_limits` turns a sign-off
 run's values.csv into LO and HI for a window code and a control voltage.
 
 ## Results
@@ -319,7 +320,7 @@ loads. Signoff writes "schematic" in its netlist column because four blocks are 
 | V-to-I phase margin, 1.2 to 2.4 V | at least 55 deg | 66.5 deg (fast) |
 | current into VREF at Vctl = VDD against 2.4 V | at most 1.25 | 1.188 (slow) |
 | clamp loop phase margin, Vctl = 2.7 V and VDD | at least 55 deg | 68.1 deg (fast) |
-| model against transistors, both supply ends | at most 3 % | 0.95 % (slow, 3.0 V) |
+| model against transistors, both supply ends | at most 3 % | 0.96 % (slow, 3.0 V) |
 | counter against OUT edges, cosim | at most 1 count | 0 at every corner |
 | counter slack, slow and fast | at least 0 ns | 0.373 and 0.129 ns (hold) |
 | supply pushing at 5 MHz (stretch) | at most 30 %/V | 28.1 %/V (tt) |
