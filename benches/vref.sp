@@ -14,7 +14,8 @@ vpd PD 0 0
 
 * The switches hold ICH and IDIS where they sit on a charging ramp, so vtc takes Ic. The
 * loop is broken between X and SENSE as in the loop bench, with no DC across the break.
-xcontrol VCTL VREF IBIAS PD X SENSE ICH IDIS VDD 0 control
+xcontrol VCTL VREF IBIAS PD X SENSE SUM PDB VDD 0 control
+xsources SUM ICH IDIS PD PDB VDD 0 sources
 vinject X SENSE dc 0 ac 0
 iinject 0 SENSE dc 0 ac 0
 xdelay 0 TC ICH IDIS PD VDD 0 delay

@@ -549,3 +549,17 @@ settled-period check, most of them at the fast corner.
 clamp, which did not show it.
 
 *Fix.* The wait stays at 0.15 us.
+
+V-to-I bench wired to the old control level
+-------------------------------------------
+
+The vref bench was written while the control level still held the mirror, and after the levels
+were split at SUM its instance line took SUM for ICH and PDB for IDIS. The clamped CI run of
+e18aa65 then printed the summing node's current (17.08 uA at tt) as Ic, and PDB fed the delay
+stage's dump diode. The judged figures, the VREF current ratio and the clamp loop's margin, came
+out the same, because the pass device and its loop do not see SUM.
+
+*Cause.* The deck named the control level's ports by position, and the split changed them.
+
+*Fix.* The deck instantiates control and sources as chevco does, and Ic reads 34.56 uA at tt
+again, as on the level before the split.
