@@ -5,7 +5,7 @@ Every oscillator deck starts from its operating point with PD high, releases PD 
 (50 ns in, 0.2 us for cosim), and runs only as long as its figure needs, with the largest time
 step that moves no figure by more than 0.2 % against the deck it replaces on the same circuit.
 The changes since commit 1be3247 bring ``.ci/run`` on a clean clone from 116 to 123 CPU-minutes
-down to 96.9 (``runs/full``, commit e18aa65), with the V-to-I clamp, the two crossings' tuning
+down to 95.7 (``runs/full``, commit e6892f2), with the V-to-I clamp, the two crossings' tuning
 rows and the fit bench added. The two main ones cut the benches of a whole sign-off run of chevco
 from about 91 to 66 CPU-minutes, an estimate from single-bench runs:
 
@@ -314,8 +314,9 @@ Three more were tried and left out:
   frequencies within 0.02 % (with a 0.5 us wait after each step; 0.15 us left fast at 3.0 V 0.4 %
   off), but no less CPU time, because the edges and not the wake set its cost.
 
-The clean-clone ``.ci/run`` of commit e18aa65 (``runs/full``) then printed 96.9 CPU-minutes and
-980 s on 8 cores, with every configuration at SIGNOFF PASS. The one of commit a310257, with
+The clean-clone ``.ci/run`` of commit e6892f2 (``runs/full``) then printed 95.7 CPU-minutes and
+970 s on 8 cores, with every configuration at SIGNOFF PASS, and the one of e18aa65, whose decks differed
+only in the vref bench's instance line, 96.9 and 980 s. The one of commit a310257, with
 cosim still at 0.5 ns and the README's first command still running four tuning runs, printed
 104.3 CPU-minutes. Summed over the runs of each bench (from the start and end of each run's log,
 eight runs at a time), the chevco benches of that run took about 97 run-minutes: mismatch_low 29,

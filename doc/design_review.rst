@@ -640,7 +640,8 @@ other cells from their schematics) and name their run.
      - moderate
      - CI took 116 CPU-minutes, too little room for the rail and the macro's extraction.
      - Error control at 1.2 V, two releases instead of nine in the tuning bench, one fit per
-       corner in place of one per run of the model bench. A clean-clone ``.ci/run`` of commit e18aa65 printed 96.9 CPU-minutes (``runs/full``), against 116 to 123 before.
+       corner in place of one per run of the model bench. A clean-clone ``.ci/run`` of commit e6892f2 printed
+       95.7 CPU-minutes (``runs/full``), against 116 to 123 before.
      - ``.ci/run`` CPU-minutes, doc/bench_cost.rst
    * - 46
      - serious

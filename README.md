@@ -6,18 +6,18 @@ switched-capacitor converter from below 0.8 MHz at Vctl = 1.2 V to above 12 MHz 
 its selling point is a straight tuning line.
 
 An OTA forces Vctl onto the node X, across a 36 kOhm rppd resistor to the 1.2 V VREF pin, so the
-PMOS pass device carries Iv = (Vctl - Vref)/R. Above the tuning range the OTA clamps X near
-2.6 V (twice VREF plus the body effect of an NMOS sourced on VREF), so a control voltage that
-runs to VDD draws at most about 1.2 times the current into VREF that 2.4 V draws. The bias block mirrors the 10 uA reference on IBIAS
-through equal units, eight in parallel against six in series, into two base currents of about
-0.21 uA (I0). One is sunk from X, so the pass device carries Iv + I0 and the loop keeps its gain
-at Vctl = Vref. The other is sourced into the summing node SUM beside a half copy of the pass
-device, so SUM takes 1.5 I0 + Iv/2. Self-cascode mirrors copy it, at twice its value, into a
-charge and a discharge source that run all the time (Ic = 3 I0 + Iv). The
-delay stage steers each current either onto a 0.44 pF cap_cmim (Ct, tc) or into a dump diode, so
-the source drains hardly move at switch-on and the triangle between the thresholds of a
-six-transistor Schmitt trigger is set by Ct. An inverter chain closes the ring and buffers OUT.
-The gain is K = 1/(2 R Ct dV), where dV is the Schmitt hysteresis.
+PMOS pass device carries Iv = (Vctl - Vref)/R. Above the tuning range the OTA clamps X near 2.6 V
+(twice VREF plus the body effect of an NMOS sourced on VREF), so a control voltage that runs to VDD
+draws at most about 1.2 times the current into VREF that 2.4 V draws. The bias block mirrors the
+10 uA reference on IBIAS through equal units, eight in parallel against six in series, into two base
+currents of about 0.21 uA (I0). One is sunk from X, so the pass device carries Iv + I0 and the loop
+keeps its gain at Vctl = Vref. The other is sourced into the summing node SUM beside a half copy of
+the pass device, so SUM takes 1.5 I0 + Iv/2. Self-cascode mirrors copy it, at twice its value, into
+a charge and a discharge source that run all the time (Ic = 3 I0 + Iv). The delay stage steers each
+current either onto a 0.44 pF cap_cmim (Ct, tc) or into a dump diode, so the source drains hardly
+move at switch-on and the triangle between the thresholds of a six-transistor Schmitt trigger is
+set by Ct. An inverter chain closes the ring and buffers OUT. The gain is K = 1/(2 R Ct dV), where
+dV is the Schmitt hysteresis.
 
 ```
  IBIAS 10u -> [bias] --I0-----------------------------------+
@@ -35,14 +35,14 @@ A frequency counter on VDDL (`rtl/counter.sv`) lets a production tester check th
 Verilog-A model (`model/chevco.va`) fitted at each corner serves system designers. The datasheet
 is `doc/datasheet.rst`.
 
-Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device.
-The levels above them are hand-written SPICE and carry estimated loads for the wires between
-blocks: `spice/control.spice` holds `control` (bias and vtoi) and `sources` (the mirror),
-`spice/vco_core.spice` holds `vco_core` (delay, tcap, schmitt and chain), and
-`spice/chevco.spice` holds `outputs` (lshift) and `chevco`, which joins the four. Each bench
-instantiates these levels, so a block added to one reaches every bench that uses it. The testbenches in `benches/` are plain ngspice decks (the counter's are a Verilator
-wrapper, a Python bench and an Icarus testbench), and `measure/` is the Python that turns their
-waveforms into figures and fits the model.
+Leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. The
+levels above them are hand-written SPICE and carry estimated loads for the wires between blocks:
+`spice/control.spice` holds `control` (bias and vtoi) and `sources` (the mirror),
+`spice/vco_core.spice` holds `vco_core` (delay, tcap, schmitt and chain), and `spice/chevco.spice`
+holds `outputs` (lshift) and `chevco`, which joins the four. Each bench instantiates these levels,
+so a block added to one reaches every bench that uses it. The testbenches in `benches/` are plain
+ngspice decks (the counter's are a Verilator wrapper, a Python bench and an Icarus testbench), and
+`measure/` is the Python that turns their waveforms into figures and fits the model.
 
 ## Drawn core
 

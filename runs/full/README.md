@@ -1,10 +1,10 @@
 # Run full
 
-The whole CI of the project on a clean clone of commit e18aa65 (`.ci/run` with /usr/bin first on
+The whole CI of the project on a clean clone of commit e6892f2 (`.ci/run` with /usr/bin first on
 the PATH, an empty HOME and a copy of the shared lock beside it), then `make record RUN=full` in
-that clone. chevco ended SIGNOFF PASS with all 35 rows of its spec met (725 s) and its three
-planted faults caught (91 s). The four drawn cells' configurations each ended SIGNOFF PASS.
-The CI took 980 s on 8 cores and 96.9 CPU-minutes, as `.ci/run` printed them.
+that clone. chevco ended SIGNOFF PASS with all 35 rows of its spec met (716 s) and its three
+planted faults caught (88 s). The four drawn cells' configurations each ended SIGNOFF PASS.
+The CI took 970 s on 8 cores and 95.7 CPU-minutes, as `.ci/run` printed them.
 
 The rows ran on the extracted core: mirror, delay, tcap and schmitt from their extracted
 netlists (Magic, capacitance only), and bias, vtoi, chain and lshift from their schematics with

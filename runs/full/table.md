@@ -36,4 +36,4 @@
 | slope of the fitted Verilog-A model between 1.35 and 2.4 V | at least 10, at most 20 | 12.181 | MHz/V | slow | 12.181 | 15.609 | met on the schematic |
 | largest difference of the committed corner file from this run's fit: gain, offset, floor, Ct dV and td at 3.0 and 3.6 V, first_ramp and rvtoi | at most 1 | 1.2109e-08 | % | tt | 1.0953e-08 | 1.2109e-08 | met on the schematic |
 | current into VREF at Vctl = VDD against its value at Vctl = 2.4 V | at most 1.25 | 1.1883 |  | slow | 1.1686 | 1.1883 | met on the schematic |
-| V-to-I loop with the clamp holding X, Vctl = 2.7 V and VDD | at least 55 | 68.074 | deg | fast | 68.074 | 71.238 | met on the schematic |
+| V-to-I loop with the clamp holding X, Vctl = 2.7 V and VDD | at least 55 | 68.097 | deg | fast | 68.097 | 71.252 | met on the schematic |
