@@ -302,6 +302,7 @@ Three more savings came after that CI run:
   and 5 with the fault, in well under a second.
 * cosim runs under a 1 ns ceiling. At every corner it gave the same count and edges as the
   0.5 ns deck (150, 133 and 170 at tt, slow and fast), for about 9 % less CPU time.
+
 Three more were tried and left out:
 
 * mismatch_high with a 0.1 us wait after the first edge in place of 0.15 us, which the earlier

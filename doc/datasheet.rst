@@ -239,6 +239,74 @@ The model leaves out these effects:
 - Below Vctl = 1.35 V the model runs slow: 3.1 % at 1.2 V at slow, 3.0 V, and 1.8 to 4.4 % on
   the floor below Vref (``runs/model-sweep``; design failures, "Model low at the bottom of its
   range").
+- The offset holds for the 10 uA reference, and each process corner takes its own set. The
+  sets are fitted at the corners' own temperatures, and the model has no temperature term.
+
+The model's line at each corner and supply end, and the committed sets against the whole VCO
+below Vref, are recorded in ``runs/model-sweep``.
+
+Test counter
+------------
+
+The counter (``rtl/counter.sv``) counts rising edges of LCLK over a window of tester cycles and
+compares the count with two limits. Its sequence is owned by the TCLK domain:
+
+#. TEST low resets both domains at once. When TEST rises, the TCLK domain leaves reset on the
+   second TCLK edge, and the VCO domain on the second LCLK edge, after which it raises a ready
+   flag.
+#. The ready flag crosses into the TCLK domain through two flip-flops. The window then opens for
+   16 << WIN tester cycles (codes 5 to 7 read as 256) and crosses into the VCO domain through
+   two flip-flops.
+#. A 14-bit count of LCLK edges runs while the synchronized window is high. It stops at 16383,
+   and a further edge sets an overflow flag.
+#. When the synchronized window falls, a done flag crosses back. The TCLK domain then takes the
+   count, which has been static for two tester cycles, and raises DONE with PASS.
+
+PASS is high only when DONE is high, LO <= COUNT <= HI and the count did not overflow. If the
+ready flag has not returned 16 tester cycles after the TCLK domain leaves reset, or the done
+flag 16 cycles after the window closes, DONE rises with PASS low and COUNT at zero, so a part
+whose VCO is stopped or absent fails instead of hanging the tester.
+
+===============  =====================================================================
+output           meaning
+===============  =====================================================================
+DONE             the measurement is over, held until TEST falls
+PASS             LO <= COUNT <= HI and no overflow, valid with DONE
+COUNT[13:0]      LCLK edges counted in the window, valid with DONE, zero after a time-out
+===============  =====================================================================
+
+======================================  ===========================================================
+timing, in TCLK cycles                   value
+======================================  ===========================================================
+window opens                             3 to 4 after TEST rises, with LCLK above about 2 MHz
+window length                            16 << WIN, at most 256
+DONE, PASS and COUNT                     3 after the window closes, with LCLK above about 2 MHz
+DONE after a missing ready flag          18 after TEST rises
+DONE after a missing done flag           16 after the window closes
+======================================  ===========================================================
+
+These are the edges that the logic bench of ``runs/full`` printed (``logic_cases.txt``), with TEST
+rising 0.2 us before a TCLK edge and the model VCO near 9.8 MHz, stopped from the start or in
+mid-window for the time-outs.
+
+With LCLK near 0.3 MHz the window opens later, after the VCO domain has left reset, so no edge
+is lost at the low end of the range. The counter closes timing at 50 MHz on LCLK.
+
+Count limits
+~~~~~~~~~~~~
+
+``python3 -m measure.count_limits VALUES --vctl V --win CODE`` turns the corner results of a
+whole sign-off run (signoff's ``values.csv``) into LO and HI for a window code and a control
+voltage from 1.2 to 2.4 V. Each corner and supply end gives a line through its frequencies at
+1.2 and 2.4 V. Between the ends the line is widened by twice that run's linearity figure,
+because the curve's distance from its chord is at most twice its distance from the best line.
+The largest distance of the 1.2 V mismatch seeds from their corner's median is added at every
+Vctl. The count then takes one edge either way for the window's synchronizer, and
+``--guard-pct`` adds a further margin. From ``runs/full`` (``python3 -m measure.count_limits
+runs/full/values.csv --vctl V --win CODE``):
+
+=========  ===============  ================  ======================
+Vctl       WIN = 0 (16 us)  WIN = 4 (256 us)  good part (MHz)
 =========  ===============  ================  ======================
 1.2 V      2 to 11          52 to 150         0.2109 to 0.5812
 1.35 V     21 to 74         357 to 1168       1.400 to 4.557
